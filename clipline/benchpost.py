@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# benchpost.py  post-scripts that turn bench records into figures
+# ----------------------------------------------------------------------------
+"""python3 -m clipline.benchpost BENCH, run by signoff in the project root.
+
+Reads the bench's record from $SIGNOFF_DIR and prints 'name = number' lines.
+Exits non-zero when the record is missing or unreadable.
+"""
+
+import os
+import pathlib
+import sys
+
+from . import LSB_V, RecordError, levels, records, spectrum
+
+LEVELS = 8
+SAMPLES = 64
+TONE_CYCLES = 31
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def _vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise RecordError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def post_levels():
+    table = records.read_table(_folder() / "levels.txt", ["ready", "xadc.xcore.sample", "inp_s", "inn_s", *levels.BIT_COLUMNS])
+    points = levels.conversions(table, _vdd())
+    if len(points) != LEVELS:
+        raise RecordError(f"{len(points)} conversions, not {LEVELS}")
+    for index, (volts, code) in enumerate(sorted(points)):
+        print(f"level{index}_code = {code}")
+    error_lsb, gain_error_pct = levels.endpoint_errors(points)
+    print(f"error_lsb = {error_lsb:.4f}")
+    print(f"gain_error_pct = {gain_error_pct:.4f}")
+
+
+def post_sampling():
+    held = records.read_samples(_folder() / "held.txt", SAMPLES)
+    print(f"sfdr_db = {spectrum.sfdr_db(held, TONE_CYCLES):.3f}")
+    print(f"held_sndr_db = {spectrum.sndr_db(held, TONE_CYCLES):.3f}")
+
+
+def post_wake():
+    from . import wake
+    table = records.read_table(_folder() / "wake.txt", wake.COLUMNS)
+    for name, value in wake.figures(table, _vdd()).items():
+        print(f"{name} = {value:.6g}")
+
+
+def post_aperture():
+    columns = ["ready", "xadc.xcore.sample", "xadc.xcore.comp_clk", "xadc.xcore.topp", "xadc.xcore.topn", *levels.BIT_COLUMNS]
+    table = records.read_table(_folder() / "aperture.txt", columns)
+    vdd = _vdd()
+    (_, code), *_ = levels.conversions(table, vdd)
+    opened = levels.falling_edges(table["time"], table["xadc.xcore.sample"], vdd / 2)[0]
+    compared = [edge for edge in levels.rising_edges(table["time"], table["xadc.xcore.comp_clk"], vdd / 2) if edge > opened][0]
+    held = levels.value_at(table["time"], table["xadc.xcore.topp"], compared) - levels.value_at(table["time"], table["xadc.xcore.topn"], compared)
+    held_code = 512 + held / LSB_V
+    print(f"aperture_code = {code}")
+    print(f"held_mv = {held * 1e3:.4f}")
+    print(f"aperture_error_lsb = {code + 0.5 - held_code:.4f}")
+
+
+POSTS = {"levels": post_levels, "sampling": post_sampling, "wake": post_wake, "aperture": post_aperture}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m clipline.benchpost {'|'.join(POSTS)}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[0]]()
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

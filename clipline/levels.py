@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# levels.py  codes and endpoint-line errors of DC conversions
+# ----------------------------------------------------------------------------
+import bisect
+
+from . import BITS, LSB_V, RecordError
+
+CODE_DELAY_S = 5e-9
+BIT_COLUMNS = [f"d{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+def rising_edges(times, values, threshold):
+    edges = []
+    for index in range(1, len(values)):
+        if values[index - 1] < threshold <= values[index]:
+            span = values[index] - values[index - 1]
+            share = (threshold - values[index - 1]) / span
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def falling_edges(times, values, threshold):
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
+def value_at(times, values, when):
+    index = bisect.bisect_left(times, when)
+    if index <= 0 or index >= len(times):
+        raise RecordError(f"no sample near {when * 1e9:.1f} ns")
+    left, right = times[index - 1], times[index]
+    share = (when - left) / (right - left) if right > left else 0.0
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def conversions(table, vdd, sample_column="xadc.xcore.sample"):
+    """(input volts, code) for every READY rise, the input taken where the switches opened."""
+    times, half = table["time"], vdd / 2
+    ready = table["ready"]
+    if max(ready) < 0.8 * vdd:
+        raise RecordError("READY never rose")
+    openings = falling_edges(times, table[sample_column], half)
+    found = []
+    for edge in rising_edges(times, ready, half):
+        before = [when for when in openings if when < edge]
+        if not before:
+            raise RecordError(f"READY rose at {edge * 1e9:.1f} ns with no sample before it")
+        held = value_at(times, table["inp_s"], before[-1]) - value_at(times, table["inn_s"], before[-1])
+        code = 0
+        for column in BIT_COLUMNS:
+            level = value_at(times, table[column], edge + CODE_DELAY_S)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise RecordError(f"{column} is at {level:.3f} V, neither 0 nor 1, at {edge * 1e9:.1f} ns")
+            code = 2 * code + (level > half)
+        found.append((held, code))
+    return found
+
+
+def endpoint_errors(points):
+    """Worst distance from the endpoint line in LSB, and the gain error in % FS.
+
+    points are (input volts, code) pairs in any order, with at least three
+    distinct inputs.
+    """
+    ordered = sorted(points)
+    if len(ordered) < 3 or ordered[0][0] == ordered[-1][0]:
+        raise RecordError("an endpoint line needs three or more distinct levels")
+    (first_v, first_code), (last_v, last_code) = ordered[0], ordered[-1]
+    slope = (last_code - first_code) / (last_v - first_v)
+    errors = [code - (first_code + slope * (volts - first_v)) for volts, code in ordered]
+    worst = max(errors, key=abs)
+    gain_error_pct = (slope * LSB_V - 1.0) * 100.0
+    return abs(worst), abs(gain_error_pct)

@@ -1,0 +1,71 @@
+* ----------------------------------------------------------------------------
+* sample_switch.spice  bootstrapped NMOS top-plate sampling switch
+* ----------------------------------------------------------------------------
+
+.subckt sample_switch vin top sample vdd vss
+
+* sample_b
+xinv_n sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_p sample_b sample vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* sample_late, slow to rise
+* late_b falls through an always-on long NMOS, which sets the delay. A weak
+* pull-up on sample_late itself let bottom_hold kick it above VDD.
+xlate_b_p  late_b      sample vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xlate_b_n  late_b      sample late_foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xlate_slow late_foot   vdd    vss       vss sg13_lv_nmos w=0.3u l=1.0u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xlate_n    sample_late late_b vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xlate_p    sample_late late_b vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* bottom_hold = NAND(sample, sample_late)
+* The boost capacitor's bottom plate stays grounded for about 0.3 ns into
+* tracking, until the input switch conducts. Released at once, it is kicked
+* about 0.4 V below ground while the gate charges. It is grounded again as
+* soon as sample falls.
+* sample_late sits at the output so that hold_mid is never left floating low
+xhold_n1 bottom_hold sample_late hold_mid vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhold_n2 hold_mid    sample      vss      vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhold_p1 bottom_hold sample      vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xhold_p2 bottom_hold sample_late vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* main switch
+* 16 um, about 110 ohm at ss_cold; at 12 um the held samples lost 3 dB of SFDR
+* The shared drain strip faces the array, for the smaller junction there.
+xmain top gate vin vss sg13_lv_nmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=32.58u pd=16.29u
+
+* boost capacitor, 14.1 um square
+xboost boost_top boost_bottom cap_cmim w=14.1u l=14.1u
+
+* boost charge switches
+* Both stay on while sample is low, power-down included, so the capacitor is
+* never left discharged. The PMOS well rides on boost_top.
+xcharge_top    boost_top    gate        vdd boost_top sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p  ps=2.58u pd=2.58u
+xcharge_bottom boost_bottom bottom_hold vss vss       sg13_lv_nmos w=3.0u l=0.13u ng=2 as=0.87p ad=0.435p ps=6.58u pd=3.29u
+
+* boost path to the gate
+* top_pass is kept narrow. When sample falls it still conducts from boost_top
+* into the gate until the bottom plate is grounded, for longer at high inputs,
+* and at 3 um that fight cost about 8 dB of SFDR at ss_cold.
+xtop_pass gate gate_drive boost_top    boost_top sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.435p ad=0.2175p ps=3.58u pd=1.79u
+xinput    vin  gate       boost_bottom vss       sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p   ps=4.58u pd=2.29u
+
+* top_pass gate drive
+* gate_drive follows boost_bottom while tracking, so top_pass sees VDD at most
+xdrive_up   gate_drive sample vdd          vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+xdrive_down gate_drive sample boost_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* gate discharge
+* The cascode keeps the boosted gate off the discharge NMOS. Its source is held
+* at VDD while tracking, so it sees at most Vin across drain and source.
+* While the gate discharges, the cascode's source sits one Vgs below VDD, so
+* the cascode is made wide to keep that Vgs near threshold: drain to source
+* stays near 1.42 V at ss_cold with 1.1 V in, where 2 um reached 1.58 V.
+xcascode      gate      vdd      discharge vss sg13_lv_nmos w=8.0u l=0.13u ng=2 as=2.32p  ad=1.16p  ps=16.58u pd=8.29u
+xdischarge    discharge sample_b vss       vss sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p  ps=4.58u  pd=2.29u
+xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+
+* local wiring
+xw_gate      gate      vss cparasitic c=3f
+xw_boost_top boost_top vss cparasitic c=2f
+
+.ends sample_switch

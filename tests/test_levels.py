@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_levels.py  endpoint line, gain error and strict records
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from clipline import LSB_V, RecordError, levels, records
+
+VOLTS = [-0.9 + k * 1.8 / 7 for k in range(8)]
+
+
+def ideal(volts, gain=1.0, offset=0.0):
+    return math.floor(gain * volts / LSB_V + offset) + 512
+
+
+def test_ideal_codes_sit_on_the_line():
+    error, gain = levels.endpoint_errors([(volts, ideal(volts)) for volts in VOLTS])
+    assert error < 1.0
+    assert gain < 0.15
+
+
+def test_gain_error_of_two_percent():
+    error, gain = levels.endpoint_errors([(volts, ideal(volts, gain=0.98)) for volts in VOLTS])
+    assert gain == pytest.approx(2.0, abs=0.15)
+    assert error < 1.0
+
+
+@pytest.mark.parametrize("bent", [2, 5])
+def test_bent_level_in_either_half(bent):
+    points = [(volts, ideal(volts) + 3 * (index == bent)) for index, volts in enumerate(VOLTS)]
+    error, _ = levels.endpoint_errors(list(reversed(points)))
+    assert error == pytest.approx(3.0, abs=1.0)
+    assert error > 2.0
+
+
+def test_too_few_levels_fail():
+    with pytest.raises(RecordError):
+        levels.endpoint_errors([(0.1, 563), (0.1, 563)])
+
+
+def write_table(path, rows, names=("time", "v(ready)", "v(d0)")):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(map(str, row)) for row in rows) + "\n")
+
+
+def test_table_reads_back(tmp_path):
+    write_table(tmp_path / "t.txt", [(0, 0, 1.2), (1e-9, 1.2, 0)])
+    table = records.read_table(tmp_path / "t.txt", ["ready", "d0"])
+    assert table["ready"] == [0.0, 1.2]
+    assert table["time"] == [0.0, 1e-9]
+
+
+@pytest.mark.parametrize("rows", [[(0, 0, 1.2), (1e-9, 1.2)], [(0, 0, 1.2), (1e-9, "nan", 0)], [(0, 0, "x")]])
+def test_truncated_or_garbled_table_fails(tmp_path, rows):
+    write_table(tmp_path / "t.txt", rows)
+    with pytest.raises(RecordError):
+        records.read_table(tmp_path / "t.txt", ["ready", "d0"])
+
+
+def test_missing_column_or_file_fails(tmp_path):
+    write_table(tmp_path / "t.txt", [(0, 0, 1.2)])
+    with pytest.raises(RecordError):
+        records.read_table(tmp_path / "t.txt", ["ready", "d1"])
+    with pytest.raises(RecordError):
+        records.read_table(tmp_path / "none.txt", ["ready"])
+
+
+def test_truncated_samples_fail(tmp_path):
+    (tmp_path / "held.txt").write_text("".join(f"{index} {0.1 * index}\n" for index in range(63)))
+    with pytest.raises(RecordError):
+        records.read_samples(tmp_path / "held.txt", 64)
+    (tmp_path / "held.txt").write_text("".join(f"{index} {0.1 * index}\n" for index in range(64)) + "64 0.3 extra\n")
+    with pytest.raises(RecordError):
+        records.read_samples(tmp_path / "held.txt", 64)
+
+
+def test_codes_are_decoded_from_the_bits():
+    vdd, step = 1.2, 1e-9
+    times = [index * step for index in range(200)]
+    table = {"time": times, "ready": [vdd * (t >= 150e-9) for t in times],
+             "xadc.xcore.sample": [vdd * (20e-9 <= t < 60e-9) for t in times],
+             "inp_s": [0.6] * 200, "inn_s": [0.4] * 200}
+    code = 0b1001101011
+    for bit, column in enumerate(reversed(levels.BIT_COLUMNS)):
+        table[column] = [vdd * ((code >> bit) & 1) * (t >= 150e-9) for t in times]
+    [(held, found)] = levels.conversions(table, vdd)
+    assert found == code
+    assert held == pytest.approx(0.2)
