@@ -7,9 +7,13 @@ comparator bench: decision time, hold through reset, noise estimate
 .include ../netlist/digital_buffer.spice
 
 * supplies
-* The comparator has its own source, so its current is read alone.
-vsupply     vdd            0 {vdd}
-vcomparator vdd_comparator 0 {vdd}
+* The comparator has its own source, so its current is read alone. Both
+* sources have 1 Ohm in series: with ideal sources the transient stops with
+* 'timestep too small' at a clock edge at ff_hot.
+vsupply     supply_source     0 {vdd}
+rsupply     supply_source     vdd 1
+vcomparator comparator_source 0 {vdd}
+rcomparator comparator_source vdd_comparator 1
 
 * clocks
 * 28 MHz, high for 17.85 ns between the 50% points. The register clock comes
@@ -88,7 +92,7 @@ let half        = 0.5*v(vdd)[0]
 let low         = 0.1*v(vdd)[0]
 let high        = 0.9*v(vdd)[0]
 let start_level = 0.05*v(vdd)[0]
-let end_level   = 0.25*v(vdd)[0]
+let end_level   = 0.1*v(vdd)[0]
 let drain_cm    = 0.5*(v(xdut.drain_p)+v(xdut.drain_n))
 let latch_cm    = 0.5*(v(xdut.latch_p)+v(xdut.latch_n))
 let period      = 35.7e-9

@@ -74,10 +74,10 @@ xw_comparator_n topn 0 cparasitic c=18f
 save vinp vinn topp topn sample vdd
 + xswitch_p.gate xswitch_p.boost_top xswitch_p.boost_bottom xswitch_p.gate_drive
 + xswitch_p.discharge xswitch_p.sample_b xswitch_p.sample_late xswitch_p.bottom_hold
-+ xswitch_p.hold_mid
++ xswitch_p.hold_mid xswitch_p.late_b xswitch_p.late_foot
 + xswitch_n.gate xswitch_n.boost_top xswitch_n.boost_bottom xswitch_n.gate_drive
 + xswitch_n.discharge xswitch_n.sample_b xswitch_n.sample_late xswitch_n.bottom_hold
-+ xswitch_n.hold_mid
++ xswitch_n.hold_mid xswitch_n.late_b xswitch_n.late_foot
 tran 4n 32.51u
 
 * held samples
@@ -124,16 +124,21 @@ foreach side p n
   let sample_late = v(xswitch_{$side}.sample_late)
   let bottom_hold = v(xswitch_{$side}.bottom_hold)
   let hold_mid    = v(xswitch_{$side}.hold_mid)
+  let late_b      = v(xswitch_{$side}.late_b)
+  let late_foot   = v(xswitch_{$side}.late_foot)
   let sample_in   = v(sample)
   let supply      = v(vdd)
 
   * drain, gate, source
   let oxide = pmax(oxide, terminals(sample_b,    sample_in,   vss))
   let oxide = pmax(oxide, terminals(sample_b,    sample_in,   supply))
-  let oxide = pmax(oxide, terminals(sample_late, sample_b,    vss))
-  let oxide = pmax(oxide, terminals(sample_late, sample_b,    supply))
-  let oxide = pmax(oxide, terminals(bottom_hold, sample_in,   hold_mid))
-  let oxide = pmax(oxide, terminals(hold_mid,    sample_late, vss))
+  let oxide = pmax(oxide, terminals(late_b,      sample_in,   supply))
+  let oxide = pmax(oxide, terminals(late_b,      sample_in,   late_foot))
+  let oxide = pmax(oxide, terminals(late_foot,   supply,      vss))
+  let oxide = pmax(oxide, terminals(sample_late, late_b,      vss))
+  let oxide = pmax(oxide, terminals(sample_late, late_b,      supply))
+  let oxide = pmax(oxide, terminals(bottom_hold, sample_late, hold_mid))
+  let oxide = pmax(oxide, terminals(hold_mid,    sample_in,   vss))
   let oxide = pmax(oxide, terminals(bottom_hold, sample_in,   supply))
   let oxide = pmax(oxide, terminals(bottom_hold, sample_late, supply))
   let oxide = pmax(oxide, terminals(top,         gate,        vin))
@@ -150,10 +155,13 @@ foreach side p n
   * drain, gate, source, bulk
   let bulk = pmax(bulk, to_bulk(sample_b,    sample_in,   vss,       vss))
   let bulk = pmax(bulk, to_bulk(sample_b,    sample_in,   supply,    supply))
-  let bulk = pmax(bulk, to_bulk(sample_late, sample_b,    vss,       vss))
-  let bulk = pmax(bulk, to_bulk(sample_late, sample_b,    supply,    supply))
-  let bulk = pmax(bulk, to_bulk(bottom_hold, sample_in,   hold_mid,  vss))
-  let bulk = pmax(bulk, to_bulk(hold_mid,    sample_late, vss,       vss))
+  let bulk = pmax(bulk, to_bulk(late_b,      sample_in,   supply,    supply))
+  let bulk = pmax(bulk, to_bulk(late_b,      sample_in,   late_foot, vss))
+  let bulk = pmax(bulk, to_bulk(late_foot,   supply,      vss,       vss))
+  let bulk = pmax(bulk, to_bulk(sample_late, late_b,      vss,       vss))
+  let bulk = pmax(bulk, to_bulk(sample_late, late_b,      supply,    supply))
+  let bulk = pmax(bulk, to_bulk(bottom_hold, sample_late, hold_mid,  vss))
+  let bulk = pmax(bulk, to_bulk(hold_mid,    sample_in,   vss,       vss))
   let bulk = pmax(bulk, to_bulk(bottom_hold, sample_in,   supply,    supply))
   let bulk = pmax(bulk, to_bulk(bottom_hold, sample_late, supply,    supply))
   let bulk = pmax(bulk, to_bulk(top,         gate,        vin,       vss))

@@ -39,11 +39,15 @@ def conversions(table, vdd, sample_column="xadc.xcore.sample"):
     if max(ready) < 0.8 * vdd:
         raise RecordError("READY never rose")
     openings = falling_edges(times, table[sample_column], half)
+    if not openings:
+        raise RecordError("the switches never opened")
     found = []
+    # READY is defined only once the supply is up, and the first opening of
+    # the switches comes later still, so an edge before it is not a code.
     for edge in rising_edges(times, ready, half):
         before = [when for when in openings if when < edge]
         if not before:
-            raise RecordError(f"READY rose at {edge * 1e9:.1f} ns with no sample before it")
+            continue
         held = value_at(times, table["inp_s"], before[-1]) - value_at(times, table["inn_s"], before[-1])
         code = 0
         for column in BIT_COLUMNS:

@@ -14,8 +14,8 @@ xinv_p sample_b sample vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.2
 xlate_b_p  late_b      sample vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xlate_b_n  late_b      sample late_foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xlate_slow late_foot   vdd    vss       vss sg13_lv_nmos w=0.3u l=1.0u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xlate_n    sample_late late_b vss       vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlate_p    sample_late late_b vdd       vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+xlate_n    sample_late late_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+xlate_p    sample_late late_b vdd       vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p  ps=4.58u pd=2.29u
 
 * bottom_hold = NAND(sample, sample_late)
 * The boost capacitor's bottom plate stays grounded for about 0.3 ns into
@@ -58,10 +58,11 @@ xdrive_down gate_drive sample boost_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 
 * The cascode keeps the boosted gate off the discharge NMOS. Its source is held
 * at VDD while tracking, so it sees at most Vin across drain and source.
 * While the gate discharges, the cascode's source sits one Vgs below VDD, so
-* the cascode is made wide to keep that Vgs near threshold: drain to source
-* stays near 1.42 V at ss_cold with 1.1 V in, where 2 um reached 1.58 V.
-xcascode      gate      vdd      discharge vss sg13_lv_nmos w=8.0u l=0.13u ng=2 as=2.32p  ad=1.16p  ps=16.58u pd=8.29u
-xdischarge    discharge sample_b vss       vss sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p  ps=4.58u  pd=2.29u
+* the cascode is wide and the pull-down weak to keep that Vgs near threshold.
+* Drain to source then peaks near 1.44 V at ss_cold with 1.1 V in; a 2 um
+* cascode over a 2 um pull-down reached 1.58 V.
+xcascode      gate      vdd      discharge vss sg13_lv_nmos w=16u  l=0.13u ng=2 as=4.64p  ad=2.32p  ps=32.58u pd=16.29u
+xdischarge    discharge sample_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
 xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 
 * local wiring

@@ -86,3 +86,17 @@ def test_codes_are_decoded_from_the_bits():
     [(held, found)] = levels.conversions(table, vdd)
     assert found == code
     assert held == pytest.approx(0.2)
+
+
+def test_ready_before_any_sample_is_not_a_code():
+    vdd, step = 1.2, 1e-9
+    times = [index * step for index in range(200)]
+    table = {"time": times, "ready": [vdd * (10e-9 <= t < 12e-9 or t >= 150e-9) for t in times],
+             "xadc.xcore.sample": [vdd * (20e-9 <= t < 60e-9) for t in times],
+             "inp_s": [0.6] * 200, "inn_s": [0.4] * 200}
+    for column in levels.BIT_COLUMNS:
+        table[column] = [0.0] * 200
+    assert [code for _, code in levels.conversions(table, vdd)] == [0]
+    table["xadc.xcore.sample"] = [0.0] * 200
+    with pytest.raises(RecordError):
+        levels.conversions(table, vdd)
