@@ -1,4 +1,4 @@
-comparator bench: decision time, hold through reset, noise estimate
+comparator decision, hold and noise bench
 * ----------------------------------------------------------------------------
 * comparator.sp  comparator decision, hold and noise estimate
 * ----------------------------------------------------------------------------
@@ -63,11 +63,12 @@ xwire_qb qb 0 cparasitic c=10f
 * ground through noiseless 1 kOhm resistors, which keeps the latch from
 * regenerating at the operating point. The source resistors are noiseless
 * too, so the figure is the comparator's own.
+vfixture  fixture_supply 0 {vdd}
 vnoise_p  noise_source_p 0 dc {vicm} ac 1
 vnoise_n  noise_source_n 0 dc {vicm}
 rnoise_p  noise_source_p noise_inp 200 noisy=0
 rnoise_n  noise_source_n noise_inn 200 noisy=0
-xnoise    noise_inp noise_inn vdd noise_q noise_qb vdd 0 comparator
+xnoise    noise_inp noise_inn fixture_supply noise_q noise_qb fixture_supply 0 comparator
 vhold     hold_level 0 {vdd/4}
 rhold_drain_p xnoise.drain_p hold_level 1k noisy=0
 rhold_drain_n xnoise.drain_n hold_level 1k noisy=0
@@ -79,15 +80,15 @@ vreset_p reset_source_p 0 dc {vicm} ac 1
 vreset_n reset_source_n 0 dc {vicm}
 rreset_p reset_source_p reset_inp 200
 rreset_n reset_source_n reset_inn 200
-xreset   reset_inp reset_inn 0 reset_q reset_qb vdd 0 comparator
+xreset   reset_inp reset_inn 0 reset_q reset_qb fixture_supply 0 comparator
 
 .control
 save vdd clk register_clock q qb xdut.drain_p xdut.drain_n xdut.latch_p xdut.latch_n i(vcomparator)
 tran 10p 190n
 
 * Each measure writes to /dev/null, so that only the figures come out as
-* name = value lines. A failed measure still reports its error.
-
+* name = value lines. A failed measure still reports its error, and every
+* figure below is printed only when the edges it rests on were found.
 let half        = 0.5*v(vdd)[0]
 let low         = 0.1*v(vdd)[0]
 let high        = 0.9*v(vdd)[0]
@@ -98,16 +99,18 @@ let latch_cm    = 0.5*(v(xdut.latch_p)+v(xdut.latch_n))
 let period      = 35.7e-9
 let first_rise  = 10.05e-9
 let first_fall  = 27.9e-9
-let failures    = 0
+let complete    = 1
 if time[length(time)-1] < 189.9e-9
-  let failures = failures + 1
+  let complete = 0
+  echo "comparator bench: the transient stopped early"
 end
 
 * decision time at +1 mV (cycle 1) and -1 mV (cycle 2)
-* Taken to the later of q and qb, since the logic reads both. The same edges
-* give the integration time t_int of the noise estimate below.
-let decision    = vector(2)
-let integration = vector(2)
+* Taken to the later of q and qb, since the logic reads both. The same cycles
+* give the integration time t_int of the noise estimate.
+let decision        = vector(2)
+let integration     = vector(2)
+let decision_misses = 1 - complete
 let cycle = 1
 while cycle < 3
   let window     = first_rise + cycle*period - 1e-9
@@ -127,7 +130,7 @@ while cycle < 3
   meas tran start_time when drain_cm=$&start_level rise=1 td=$&window > /dev/null
   meas tran end_time   when latch_cm=$&end_level rise=1 td=$&window > /dev/null
   if clock_time < 0 or q_time < 0 or qb_time < 0 or start_time < 0 or end_time < 0
-    let failures = failures + 1
+    let decision_misses = decision_misses + 1
   else
     let latest = q_time
     if qb_time > q_time
@@ -136,7 +139,7 @@ while cycle < 3
     let decision[cycle-1]    = latest - clock_time
     let integration[cycle-1] = end_time - start_time
     if decision[cycle-1] > 17.85e-9 or integration[cycle-1] <= 0
-      let failures = failures + 1
+      let decision_misses = decision_misses + 1
     end
   end
   let cycle = cycle + 1
@@ -148,13 +151,14 @@ end
 * error unless both are within 10% of the rails of the expected decision.
 compose expected values 0 1 0 1 0
 let hold_errors = 0
+let hold_misses = 1 - complete
 let cycle = 0
 while cycle < 5
   let window        = first_fall + cycle*period - 1e-9
   let register_time = -1
   meas tran register_time when v(register_clock)=$&half fall=1 td=$&window > /dev/null
   if register_time < 0
-    let failures = failures + 1
+    let hold_misses = hold_misses + 1
   end
   let times    = vector(3)
   let times[0] = register_time
@@ -186,7 +190,12 @@ meas tran supply_charge integ i(vcomparator) from=10.05n to=188.55n > /dev/null
 let supply_ua = -1e6*supply_charge/178.5e-9
 
 * transient figures
-if failures = 0
+if hold_misses = 0
+  print hold_errors supply_ua
+else
+  echo "comparator bench: a register clock edge is missing"
+end
+if decision_misses = 0
   let decision_ns = 1e9*decision[0]
   if decision[1] > decision[0]
     let decision_ns = 1e9*decision[1]
@@ -197,9 +206,9 @@ if failures = 0
   end
   let t_int_ns  = 1e9*t_int
   let bandwidth = 1/(2*t_int)
-  print decision_ns hold_errors supply_ua t_int_ns
+  print decision_ns t_int_ns
 else
-  echo "comparator bench: the transient is incomplete or an edge is missing"
+  echo "comparator bench: a 1 mV decision was not found in its cycle"
 end
 
 * noise estimate
@@ -207,9 +216,9 @@ end
 * transient, so the input-referred density of the held copy is integrated
 * from 1 kHz to 1/(2 t_int), the noise bandwidth of a boxcar integration
 * over t_int. t_int runs from the drain nodes leaving ground (5% of the
-* supply) to the latch nodes reaching a quarter of the supply, where the
-* NMOS pair starts to regenerate, in the shorter of the two 1 mV cycles.
-if failures = 0
+* supply) to the latch nodes reaching 10% of the supply, when the
+* cross-coupled pair takes over, in the shorter of the two 1 mV cycles.
+if decision_misses = 0
   save all
   noise v(xnoise.drain_n,xnoise.drain_p) vnoise_p dec 20 1k $&bandwidth
   let noise_uv = 1e6*inoise_total

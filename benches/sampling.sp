@@ -16,7 +16,7 @@ vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 50
 
-* Stand-in for the Vcm buffer: its output impedance and decoupling
+* Vcm buffer stand-in, 100 ohm with 5 pF of decoupling
 vcommon vcm_source 0 {vref/2}
 rcommon vcm_source vcm 100
 ccommon vcm 0 5p
@@ -42,8 +42,9 @@ xw_sample sample 0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Front end
 * ----------------------------------------------------------------------------
-xswitch_p vinp topp sample vdd 0 sample_switch
-xswitch_n vinn topn sample vdd 0 sample_switch
+* awake, pd low
+xswitch_p vinp topp sample 0 vdd 0 sample_switch
+xswitch_n vinn topn sample 0 vdd 0 sample_switch
 
 xarray_p topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm 0 dac_array
 xarray_n topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 dac_array

@@ -50,10 +50,112 @@ through the Miller capacitor, and Vcm then floats. At ff_hot it leaks to
 about 0 V within 50 us. This bears on the top-plate excursion of review
 finding R5, which the wake bench prints.
 
-2. Converter and benches
+2. Comparator
+=============
+
+2.1 Noise against decision time over corners
+--------------------------------------------
+
+The current of the PMOS input pair changes about 25 times between ss_cold
+and ff_hot. At ss_cold the pair runs in weak inversion with about 0.5 V of
+source-gate voltage and is slow; at ff_hot it is fast, its integration
+window shrinks to 0.13 ns and its noise rises. MIM integration capacitors of
+38 fF on the drain nodes and a tail narrow enough to limit the ff_hot current
+set the balance: 7.57 ns of decision at ss_cold against the 8 ns budget, and
+405 uV rms of noise at ff_hot (bench comparator), above the 350 uV target and
+below the 600 uV limit. Larger capacitors trade along the same curve
+(53 fF: 365 uV and 9.4 ns; 63 fF: 316 uV and 11.9 ns), so the decision
+budget was kept.
+
+2.2 Integration window of the noise estimate
+--------------------------------------------
+
+The first noise window ended when the latch nodes reached a quarter of the
+supply. It was 35 % too long at ff_hot and gave an optimistic 348 uV. The
+window now ends at 10 % of the supply on the latch nodes; against scratch
+transients with seeded noise over 400 comparisons a corner it agrees within
+their confidence ranges (133 ps against 125 ps at ff_hot, 354 against
+388 ps at tt, 4.40 against 4.4 ns at ss_cold).
+
+2.3 Simulator stall at a clock edge
+-----------------------------------
+
+With ideal supplies the comparator transient at ff_hot stopped with
+"timestep too small" at a clock edge. Each bench supply now has 1 Ohm in
+series.
+
+2.4 Review finding R1 checked
+-----------------------------
+
+With a NAND SR latch in place of the NOR latch the comparator bench counts
+10 hold errors at ss_cold and ff_hot; with the NOR latch it counts none.
+
+3. Sampling switch and DAC driver
+=================================
+
+3.1 Operating point of the sampling bench
+-----------------------------------------
+
+The sampling bench's operating point failed (NaN, "timestep too small")
+because the held top plates float at DC. The bench now starts in track and
+sets ``rshunt=1e9``, which droops a held sample by less than 3 uV.
+
+3.2 Boost capacitor kicked below ground
+---------------------------------------
+
+Released at once when tracking began, the boost capacitor's bottom plate was
+kicked about 0.4 V below ground, which put 1.62 V between sample and that
+plate. It is now held grounded about 0.3 ns longer by
+bottom_hold = NAND(sample, sample_late).
+
+3.3 Cascode drain-source stress
+-------------------------------
+
+During the gate discharge the cascode's drain-source voltage reached 1.58 V
+with a 2 um cascode over a 2 um pull-down, above the 1.5 V rating. Its source
+sits one Vgs below VDD while the gate discharges, so it is now a 16 um
+cascode over a 1 um pull-down, and the worst pair is 1.42 V with inputs 10 %
+beyond full scale at ss_cold (a scratch deck with lumped arrays).
+
+3.4 SFDR lost to the gate pass device
+-------------------------------------
+
+SFDR fell to 67 dB once the pull-down was weakened, because the boost pass
+PMOS keeps feeding the gate until the bottom plate is grounded, for longer
+at high inputs. A 1.5 um pass device and a 16 um main switch restored it to
+80.8 dB at ff_hot (bench sampling).
+
+3.5 Coupling onto weakly driven logic nodes
+-------------------------------------------
+
+sample_late was kicked 0.29 V above VDD and hold_mid 0.23 V below ground by
+coupling from the boost nodes. The NAND's inputs were swapped, and the delay
+is now set by an always-on long NMOS in series rather than a weak pull-up.
+
+3.6 Vcm transmission gate at ss_cold
+------------------------------------
+
+At 1.08 V and -40 C a 0.13 um NMOS in the Vcm transmission gate gives about
+40 kOhm um, and the PMOS barely conducts at 0.5 V. A 0.30 um NMOS gives about
+7 kOhm um, so the NMOS carries the gate and the PMOS is kept small. The MSB
+settles within 0.25 LSB in 5.9 ns at ss_cold, against 12 ns allowed (scratch
+deck of the front end with VREF through 50 Ohm).
+
+3.7 Gate to substrate voltage of the bootstrapped switch
+--------------------------------------------------------
+
+The boosted gate of the main and input switches stands up to 2.15 V above
+the substrate at ff_hot with inputs 10 % beyond full scale. The channel is
+inverted then, so the oxide itself sees about VDD; the drop to the substrate
+lies across the channel's depletion region. The sampling bench prints this as
+stress_bulk_v apart from stress_v, which holds gate-source, gate-drain and
+drain-source pairs and stays below 1.5 V. A bulk NMOS switch has no cascode
+that lowers the gate-to-substrate voltage.
+
+4. Converter and benches
 ========================
 
-2.1 Operating point of the whole converter
+4.1 Operating point of the whole converter
 ------------------------------------------
 
 The first levels run with every block on transistors stopped in its
@@ -64,7 +166,7 @@ whole-converter benches now raise the supply from 0 V in 100 ns with PD
 high, as the macro requires of its users, so the operating point is the
 trivial one and every latch starts defined.
 
-2.2 Run time of the synthesised logic
+4.2 Run time of the synthesised logic
 -------------------------------------
 
 The kit's standard cells, about 300 of them, take about 9 CPU minutes for
@@ -73,3 +175,16 @@ bench of 5.5 us would have taken most of an hour. The power bench now
 averages power-down from 0.3 to 0.5 us, holds START across the release of
 PD, and averages the converting current over the one conversion between
 the first two READY pulses, which ends its record at 2.5 us.
+
+4.3 Top plates below ground after power-down
+--------------------------------------------
+
+In power-down every pair returns to Vcm, which then floats on its
+decoupling. The first wake bench at tt took a top plate to 0.18 V below
+VSS, beyond the 0.1 V that review finding R5 allows. A clamp to VSS driven
+by power-down alone did not cure it: the plate, clamped at 0 V while Vcm
+floated near 0.67 V after the supply rose, was pushed to -0.18 V once the
+clamp opened and the Vcm buffer pulled Vcm to 0.5 V. The logic now holds
+the clamp from power-down until its reset is released and tracks the input
+through the wake count, so a top plate is never left floating while Vcm
+moves. The own row top_plate_excursion keeps the case.

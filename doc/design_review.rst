@@ -61,7 +61,9 @@ here is a bench of ``signoff/adc.toml`` unless it says otherwise.
        switches and pushed a floating top plate to about -0.5 V.
      - degrades margin
      - Power-down returns every pair to Vcm at once; Vcm then floats on
-       its decoupling.
+       its decoupling. The first cut let a top plate follow Vcm to 0.18 V
+       below ground, so the top plates are now clamped to VSS from
+       power-down until the switches track through the wake count.
      - bench wake, figure top_excursion_v (own row top_plate_excursion).
    * - R6
      - d_cosim draws no current, so the power rows missed the logic, about
@@ -122,8 +124,8 @@ against the design as built.
      - With sample held high while idle, the boost capacitor floats and
        droops, so a conversion after a long idle reads a stale value.
      - fixed
-     - sample is high only in cycles 0 to 2 and low while idle, so the
-       boost capacitors recharge between conversions. The RTL sequence test
+     - sample is high only in cycles 0 to 2 and through the wake count, and
+       low while idle, so the boost capacitors recharge between conversions. The RTL sequence test
        checks that the switches stay open while idle; a transistor
        conversion after a long idle is listed in signoff/pending.
    * - 3

@@ -17,7 +17,7 @@
 + c9_l c8_l c7_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l ready_l
 + up8_l up7_l up6_l up5_l up4_l up3_l up2_l up1_l up0_l
 + dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
-+ sample_l comp_clk_l pd_int_l
++ sample_l comp_clk_l pd_int_l clamp_l
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready q vdd vss
 
 * ----------------------------------------------------------------------------
@@ -26,6 +26,7 @@
 xbuf_sample   sample_l   sample   vdd vss digital_buffer
 xbuf_comp_clk comp_clk_l comp_clk vdd vss digital_buffer
 xbuf_pd       pd_int_l   pd_int   vdd vss digital_buffer
+xbuf_clamp    clamp_l    clamp    vdd vss digital_buffer
 
 xbuf_up8 up8_l up8 vdd vss digital_buffer
 xbuf_up7 up7_l up7 vdd vss digital_buffer
@@ -61,8 +62,8 @@ xbuf_ready ready_l ready vdd vss digital_buffer
 * ----------------------------------------------------------------------------
 * Sampling and DAC
 * ----------------------------------------------------------------------------
-xsw_p vinp topp sample vdd vss sample_switch
-xsw_n vinn topn sample vdd vss sample_switch
+xsw_p vinp topp sample clamp vdd vss sample_switch
+xsw_n vinn topn sample clamp vdd vss sample_switch
 
 xdac_p topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm vss dac_array
 xdac_n topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm vss dac_array
@@ -96,6 +97,7 @@ xw_vref     vref     vss cparasitic c=60f
 xw_sample   sample   vss cparasitic c=20f
 xw_comp_clk comp_clk vss cparasitic c=15f
 xw_pd       pd_int   vss cparasitic c=30f
+xw_clamp    clamp    vss cparasitic c=20f
 xw_q        q        vss cparasitic c=5f
 xw_qb       qb       vss cparasitic c=5f
 xw_topp_cmp topp     vss cparasitic c=3f

@@ -12,9 +12,10 @@
 .param w_rail_p = {max(0.6u, units*0.08u)}
 
 * Vcm gate, NMOS at 0.30 um length
-* At 1.08 V and -40 C the NMOS has 0.58 V of gate drive and a 0.13 um device
-* sits near threshold; 0.30 um has a lower threshold and gives about 7 kohm um.
-* The PMOS only conducts once Vcm is well above 0.6 V, so it is kept small.
+* At 1.08 V and -40 C the NMOS has 0.58 V of gate drive. A 0.13 um device then
+* sits near threshold (40 kohm um), while 0.30 um has a lower threshold and
+* gives about 7 kohm um, for a time constant near 0.6 ns in every group. The
+* PMOS conducts little at 0.5 V, so it is kept small.
 .param w_mid_n = {max(0.6u, units*0.08u)}
 .param w_mid_p = {max(0.6u, units*0.02u)}
 

@@ -2,7 +2,7 @@
 * sample_switch.spice  bootstrapped NMOS top-plate sampling switch
 * ----------------------------------------------------------------------------
 
-.subckt sample_switch vin top sample vdd vss
+.subckt sample_switch vin top sample clamp vdd vss
 
 * sample_b
 xinv_n sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -18,19 +18,17 @@ xlate_n    sample_late late_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=
 xlate_p    sample_late late_b vdd       vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p  ps=4.58u pd=2.29u
 
 * bottom_hold = NAND(sample, sample_late)
-* The boost capacitor's bottom plate stays grounded for about 0.3 ns into
-* tracking, until the input switch conducts. Released at once, it is kicked
-* about 0.4 V below ground while the gate charges. It is grounded again as
-* soon as sample falls.
-* sample_late sits at the output so that hold_mid is never left floating low
+* The boost capacitor's bottom plate stays grounded about 0.3 ns into tracking,
+* until the input switch conducts. Released at once, it was kicked 0.4 V below
+* ground. sample_late drives the upper NMOS so that hold_mid never floats low.
 xhold_n1 bottom_hold sample_late hold_mid vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xhold_n2 hold_mid    sample      vss      vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xhold_p1 bottom_hold sample      vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xhold_p2 bottom_hold sample_late vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * main switch
-* 16 um, about 110 ohm at ss_cold; at 12 um the held samples lost 3 dB of SFDR
-* The shared drain strip faces the array, for the smaller junction there.
+* 16 um is about 110 ohm at mid-scale and 190 ohm at 1.1 V at ss_cold. The
+* shared drain strip faces the array, for the smaller junction there.
 xmain top gate vin vss sg13_lv_nmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=32.58u pd=16.29u
 
 * boost capacitor, 14.1 um square
@@ -45,7 +43,7 @@ xcharge_bottom boost_bottom bottom_hold vss vss       sg13_lv_nmos w=3.0u l=0.13
 * boost path to the gate
 * top_pass is kept narrow. When sample falls it still conducts from boost_top
 * into the gate until the bottom plate is grounded, for longer at high inputs,
-* and at 3 um that fight cost about 8 dB of SFDR at ss_cold.
+* and at 3 um that fight cost about 3 dB of SFDR at ss_cold.
 xtop_pass gate gate_drive boost_top    boost_top sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.435p ad=0.2175p ps=3.58u pd=1.79u
 xinput    vin  gate       boost_bottom vss       sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p   ps=4.58u pd=2.29u
 
@@ -55,15 +53,21 @@ xdrive_up   gate_drive sample vdd          vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 
 xdrive_down gate_drive sample boost_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * gate discharge
-* The cascode keeps the boosted gate off the discharge NMOS. Its source is held
-* at VDD while tracking, so it sees at most Vin across drain and source.
-* While the gate discharges, the cascode's source sits one Vgs below VDD, so
-* the cascode is wide and the pull-down weak to keep that Vgs near threshold.
-* Drain to source then peaks near 1.44 V at ss_cold with 1.1 V in; a 2 um
-* cascode over a 2 um pull-down reached 1.58 V.
+* The cascode's source is held at VDD while tracking. While the gate
+* discharges it sits one Vgs below VDD, so the cascode is wide and the
+* pull-down weak to keep that Vgs near threshold. Its drain-source voltage then
+* peaks near 1.44 V at ss_cold with 1.1 V in, where a 2 um cascode over a 2 um
+* pull-down reached 1.58 V.
 xcascode      gate      vdd      discharge vss sg13_lv_nmos w=16u  l=0.13u ng=2 as=4.64p  ad=2.32p  ps=32.58u pd=16.29u
 xdischarge    discharge sample_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
 xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+
+* top-plate clamp for power-down
+* Vcm floats in power-down and decays with its decoupling, and the open
+* switch left the top plate to follow it below ground. The logic holds the
+* clamp on from power-down until the switches track again at wake. 0.5 um
+* settles 3.2 pF in about 10 ns and adds under 0.3 fF to the top plate.
+xclamp top clamp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * local wiring
 xw_gate      gate      vss cparasitic c=3f

@@ -5,7 +5,7 @@
 
 module sar_cosim (
     input  logic [3:0]  inputs,
-    output logic [31:0] outputs
+    output logic [32:0] outputs
 );
 
     logic [9:0] code;
@@ -15,23 +15,25 @@ module sar_cosim (
     logic       sample;
     logic       comp_clk;
     logic       pd_analog;
+    logic       plate_clamp;
 
     // inputs: clk start pd comp
     sar_logic logic_core (
-        .clk      (inputs[3]),
-        .start    (inputs[2]),
-        .pd       (inputs[1]),
-        .comp     (inputs[0]),
-        .code     (code),
-        .ready    (ready),
-        .up       (up),
-        .dn       (dn),
-        .sample   (sample),
-        .comp_clk (comp_clk),
-        .pd_analog(pd_analog)
+        .clk         (inputs[3]),
+        .start       (inputs[2]),
+        .pd          (inputs[1]),
+        .comp        (inputs[0]),
+        .code        (code),
+        .ready       (ready),
+        .up          (up),
+        .dn          (dn),
+        .sample      (sample),
+        .comp_clk    (comp_clk),
+        .pd_analog   (pd_analog),
+        .plate_clamp (plate_clamp)
     );
 
-    // outputs: code[9:0] ready up[8:0] dn[8:0] sample comp_clk pd_analog
-    assign outputs = {code, ready, up, dn, sample, comp_clk, pd_analog};
+    // outputs: code[9:0] ready up[8:0] dn[8:0] sample comp_clk pd_analog plate_clamp
+    assign outputs = {code, ready, up, dn, sample, comp_clk, pd_analog, plate_clamp};
 
 endmodule

@@ -14,7 +14,8 @@ module sar_logic (
     output logic [8:0] dn,
     output logic       sample,
     output logic       comp_clk,
-    output logic       pd_analog
+    output logic       pd_analog,
+    output logic       plate_clamp
 );
 
     localparam int LAST_CYCLE = 13;
@@ -42,8 +43,13 @@ module sar_logic (
         if (pd) release_sync <= 2'b00;
         else    release_sync <= {release_sync[0], 1'b1};
 
-    assign reset_n   = release_sync[1];
-    assign pd_analog = pd;
+    assign reset_n     = release_sync[1];
+    assign pd_analog   = pd;
+
+    // The top plates are clamped to VSS from power-down until the reset is
+    // released, when the switches start tracking: Vcm floats while down, and
+    // a floating plate would follow it beyond a rail.
+    assign plate_clamp = !reset_n;
 
     // Wake count
     always_ff @(posedge gated_clk or negedge reset_n)
@@ -69,8 +75,9 @@ module sar_logic (
     // Sampling window
     // The switches open at the falling edge of cycle 2, half a cycle before
     // the first comparison, and stay open while idle so that the boost
-    // capacitors recharge between conversions.
-    assign track = busy && cycle <= 4'd2;
+    // capacitors recharge between conversions. They track through the wake
+    // count, which holds the top plates at the input while Vcm settles.
+    assign track = (busy && cycle <= 4'd2) || (reset_n && !awake);
 
     always_ff @(negedge gated_clk or negedge reset_n)
         if (!reset_n) track_end <= 1'b0;

@@ -19,6 +19,7 @@ module sar_logic_tb;
     logic       sample;
     logic       comp_clk;
     logic       pd_analog;
+    logic       plate_clamp;
 
     real held;
     real vin_list[] = '{0.3, -0.7, 0.4985, -0.0005, 0.0013, 0.9, -0.9, 1.2, -1.2, 0.12891, -0.64453};
@@ -91,13 +92,14 @@ module sar_logic_tb;
     initial begin
         scramble(11);
         #1 pd = 1;
-        #1 check("registers cleared by PD", !ready && up == 0 && dn == 0 && !sample && !comp_clk);
+        #1 check("registers cleared by PD", !ready && up == 0 && dn == 0 && !sample && !comp_clk && plate_clamp);
         #100 pd = 0;
 
-        // START held across release is ignored for 26 cycles
+        // START held across release is ignored for 26 cycles, while the
+        // switches track and the clamp is off
         start = 1;
         repeat (20) @(posedge clk);
-        check("no sample during the wake count", !sample && !ready);
+        check("tracking without a code during the wake count", sample && !plate_clamp && !ready && !comp_clk);
         start = 0;
         repeat (10) @(posedge clk);
         start = 1;
@@ -115,7 +117,7 @@ module sar_logic_tb;
         // power-down in mid-conversion returns every pair to mid
         repeat (7) @(posedge clk);
         #3 pd = 1;
-        #1 check("pairs at mid in power-down", up == 0 && dn == 0 && !sample && !comp_clk && !ready);
+        #1 check("pairs at mid in power-down", up == 0 && dn == 0 && !sample && !comp_clk && !ready && plate_clamp);
         repeat (5) @(posedge clk);
         check("clock gated in power-down", dut.gated_clk == 0);
         pd = 0;

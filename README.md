@@ -65,9 +65,11 @@ idles.
 
 In power-down the clock is gated inside the macro, every register is reset,
 every pair returns to Vcm, the divider, the Vcm buffer and the bias are off,
-and Vcm floats on its decoupling. The boost capacitors stay charged. After
-PD falls the logic ignores START for 26 cycles, which gives the bias and the
-Vcm buffer time to settle; the first START may come 1 us after release.
+and Vcm floats on its decoupling. The top plates are clamped to VSS, so that
+they cannot follow a decaying Vcm below ground, and the boost capacitors stay
+charged. After PD falls the logic ignores START for 26 cycles, which gives
+the bias and the Vcm buffer time to settle. The switches track through that
+count, and the first START may come 1 us after release.
 
 ## 4 Use
 
