@@ -37,7 +37,11 @@ xw_inn vinn 0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Clock, start and power-down, 100 ps edges
 * ----------------------------------------------------------------------------
-vclk  clk_s   0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+* The clock starts four periods in, once the supply is up: at ff_hot its
+* first edge during the supply ramp met a rejected time step, which
+* d_cosim's Icarus interface reports as a time reversal. The edges keep
+* their times, so the wake count and the conversions are unchanged.
+vclk  clk_s   0 pulse(0 {vdd} {4*tclk} 100p 100p {tclk/2-100p} {tclk})
 vstart start_s 0 pwl(0 0 1.05u 0 1.0501u {vdd})
 vpd   pd_s    0 pwl(0 0 100n {vdd} 150n {vdd} 150.1n 0)
 rclk   clk_s   clk   50

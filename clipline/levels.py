@@ -34,6 +34,11 @@ def value_at(times, values, when):
 
 def conversions(table, vdd, sample_column="xadc.xcore.sample"):
     """(input volts, code) for every READY rise, the input taken where the switches opened."""
+    return [(held, code) for _, held, code in timed_conversions(table, vdd, sample_column)]
+
+
+def timed_conversions(table, vdd, sample_column="xadc.xcore.sample"):
+    """(READY rise in seconds, input volts, code) for every READY rise after the switches first opened."""
     times, half = table["time"], vdd / 2
     ready = table["ready"]
     if max(ready) < 0.8 * vdd:
@@ -55,7 +60,7 @@ def conversions(table, vdd, sample_column="xadc.xcore.sample"):
             if 0.2 * vdd < level < 0.8 * vdd:
                 raise RecordError(f"{column} is at {level:.3f} V, neither 0 nor 1, at {edge * 1e9:.1f} ns")
             code = 2 * code + (level > half)
-        found.append((held, code))
+        found.append((edge, held, code))
     return found
 
 

@@ -12,17 +12,17 @@ def figures(table, vdd):
     if not releases:
         raise RecordError("power-down is never released")
     release = releases[-1]
-    edges = levels.rising_edges(table["time"], table["ready"], vdd / 2)
-    after = [index for index, edge in enumerate(edges) if edge > release]
-    found = levels.conversions(table, vdd)
+    # Conversions are picked by the time of their READY rise, so that a
+    # READY edge while the supply rises cannot shift the pick.
+    after = [found for found in levels.timed_conversions(table, vdd) if found[0] > release]
     if len(after) < 2:
         raise RecordError(f"{len(after)} conversions after the release, and the wake needs two or more")
-    (first_v, first), (settled_v, settled) = found[after[0]], found[after[-1]]
+    (first_at, first_v, first), (_, settled_v, settled) = after[0], after[-1]
     if abs(first_v - settled_v) > 1e-4:
         raise RecordError(f"the input moved between the first ({first_v:.4f} V) and the settled conversion ({settled_v:.4f} V)")
     return {
         "error_lsb": abs(first - settled),
         "first_code": first,
         "settled_code": settled,
-        "first_ready_us": (edges[after[0]] - release) * 1e6,
+        "first_ready_us": (first_at - release) * 1e6,
     }

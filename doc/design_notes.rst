@@ -188,3 +188,39 @@ clamp opened and the Vcm buffer pulled Vcm to 0.5 V. The logic now holds
 the clamp from power-down until its reset is released and tracks the input
 through the wake count, so a top plate is never left floating while Vcm
 moves. The own row top_plate_excursion keeps the case.
+
+4.4 Simulation hung with a 33-bit logic output
+----------------------------------------------
+
+Adding the clamp output made the logic's output vector 33 bits wide, and
+the levels and wake benches then ran past their 40-minute limit at tt
+without finishing. A 50 ns slice of the levels deck never left time zero.
+A two-line d_cosim deck (one clock in, a vector of copies out, Icarus) ran
+with 32 outputs and hung with 33, so ngspice's Icarus interface passes at
+most 32 output bits. The logic's pd_analog output is PD itself, so the
+wrapper drops it and the top feeds the analog blocks' power-down from the
+PD pin through the core's digital_buffer; the output vector is 32 bits. The
+50 ns slice then ran in 14 s.
+
+4.5 Time reversal reported at ff_hot
+------------------------------------
+
+The levels and wake benches at ff_hot ran to the end, but their logs held
+one line "Error: time reversal (7.2e-11->6.565e-11) in Icarus Shim VPI!",
+and an error in the log voids a run. The clock's first edge came 72 ps into
+the supply ramp; the logic had advanced to it when ngspice rejected the
+time step and went back to 65.6 ps. The converter decks now start the
+clock four periods in, after the supply is up and while PD is still high.
+Its edges keep their times, so the wake count and every conversion are
+where they were.
+
+4.6 Wake record read with a shifted index
+-----------------------------------------
+
+At ss_cold READY rose for 4 ns while the supply ramped. The measurement of
+the levels bench already skips a READY edge that comes before the switches
+first open, but the wake measurement counted READY edges itself and took
+its conversions by index, which the extra edge shifted past the end of the
+list (IndexError in the post-script of the wake bench at ss_cold). The wake
+measurement now takes each conversion with the time of its READY rise and
+picks those after the release by time; tests/test_levels.py holds the case.

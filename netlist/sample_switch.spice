@@ -65,9 +65,12 @@ xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 
 * top-plate clamp for power-down
 * Vcm floats in power-down and decays with its decoupling, and the open
 * switch left the top plate to follow it below ground. The logic holds the
-* clamp on from power-down until the switches track again at wake. 0.5 um
-* settles 3.2 pF in about 10 ns and adds under 0.3 fF to the top plate.
-xclamp top clamp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* clamp on from power-down until the switches track again at wake. Vcm
+* falling couples the plate below ground through the array, and the clamp
+* must carry that current: 0.5 um let a fall of 0.12 V/ns take the plate to
+* -0.17 V at tt. 4 um has about an eighth of that resistance and adds about
+* 2 fF to the 3.2 pF top plate.
+xclamp top clamp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=8.58u pd=4.29u
 
 * local wiring
 xw_gate      gate      vss cparasitic c=3f

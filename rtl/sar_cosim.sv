@@ -5,7 +5,7 @@
 
 module sar_cosim (
     input  logic [3:0]  inputs,
-    output logic [32:0] outputs
+    output logic [31:0] outputs
 );
 
     logic [9:0] code;
@@ -33,7 +33,10 @@ module sar_cosim (
         .plate_clamp (plate_clamp)
     );
 
-    // outputs: code[9:0] ready up[8:0] dn[8:0] sample comp_clk pd_analog plate_clamp
-    assign outputs = {code, ready, up, dn, sample, comp_clk, pd_analog, plate_clamp};
+    // outputs: code[9:0] ready up[8:0] dn[8:0] sample comp_clk plate_clamp
+    // ngspice's Icarus interface passes at most 32 output bits: with 33 the
+    // simulation hung at time zero. pd_analog is PD itself, so the top takes
+    // the analog blocks' power-down from the PD pin through its own buffer.
+    assign outputs = {code, ready, up, dn, sample, comp_clk, plate_clamp};
 
 endmodule

@@ -100,3 +100,27 @@ def test_ready_before_any_sample_is_not_a_code():
     table["xadc.xcore.sample"] = [0.0] * 200
     with pytest.raises(RecordError):
         levels.conversions(table, vdd)
+
+
+def test_wake_picks_codes_by_time_past_a_ready_glitch():
+    # READY glitches while the supply rises, before the switches ever open;
+    # the wake's first and settled codes are still the two after the release.
+    from clipline import wake
+
+    vdd, step = 1.2, 1e-9
+    times = [index * step for index in range(400)]
+    codes = {150e-9: 300, 250e-9: 301, 350e-9: 301}
+
+    def code_at(t):
+        done = [when for when in codes if t >= when]
+        return codes[max(done)] if done else 0
+
+    table = {"time": times,
+             "ready": [vdd * (5e-9 <= t < 8e-9 or any(when <= t < when + 20e-9 for when in codes)) for t in times],
+             "xadc.xcore.sample": [vdd * any(when - 80e-9 <= t < when - 60e-9 for when in codes) for t in times],
+             "inp_s": [0.6] * 400, "inn_s": [0.4] * 400,
+             "pd": [vdd * (160e-9 <= t < 200e-9) for t in times]}
+    for bit, column in enumerate(reversed(levels.BIT_COLUMNS)):
+        table[column] = [vdd * ((code_at(t) >> bit) & 1) for t in times]
+    found = wake.figures(table, vdd)
+    assert (found["first_code"], found["settled_code"], found["error_lsb"]) == (301, 301, 0)
