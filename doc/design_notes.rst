@@ -189,6 +189,15 @@ the clamp from power-down until its reset is released and tracks the input
 through the wake count, so a top plate is never left floating while Vcm
 moves. The own row top_plate_excursion keeps the case.
 
+That run still read -0.167 V at tt (bench wake). A run that saved the
+plates placed the minimum 4 ns after the bench's transistor began to
+discharge Vcm, which it does at about 0.12 V/ns: the array couples that fall
+onto the top plate, and the 0.5 um clamp could not carry the current. The
+clamp is now 4 um wide (about 2 fF more on a 3.2 pF plate), and the same
+bench, with the same fast discharge, reads 0.077 V at tt. That lowest value
+now falls 56 ns into the supply ramp, before PD crosses the logic's input
+threshold and resets the registers.
+
 4.4 Simulation hung with a 33-bit logic output
 ----------------------------------------------
 

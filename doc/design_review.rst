@@ -63,7 +63,9 @@ here is a bench of ``signoff/adc.toml`` unless it says otherwise.
      - Power-down returns every pair to Vcm at once; Vcm then floats on
        its decoupling. The first cut let a top plate follow Vcm to 0.18 V
        below ground, so the top plates are now clamped to VSS from
-       power-down until the switches track through the wake count.
+       power-down until the switches track through the wake count, by a
+       4 um NMOS that carries the current of the bench's fast Vcm
+       discharge.
      - bench wake, figure top_excursion_v (own row top_plate_excursion).
    * - R6
      - d_cosim draws no current, so the power rows missed the logic, about
