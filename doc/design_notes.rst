@@ -166,6 +166,14 @@ whole-converter benches now raise the supply from 0 V in 100 ns with PD
 high, as the macro requires of its users, so the operating point is the
 trivial one and every latch starts defined.
 
+``signoff run`` still notes for the levels and wake benches that their
+operating point converged only through ngspice's transient fallback. With
+the supply at 0 V at time zero every node starts near ground, and the
+latches are set by the logic's reset once PD crosses its threshold during
+the ramp. Every conversion of those runs read back a defined code (the
+measurement fails on a bit between the rails), at all three corners. The
+note stands in each run's report.
+
 4.2 Run time of the synthesised logic
 -------------------------------------
 

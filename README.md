@@ -30,11 +30,68 @@ far, the corner and the run that made it. Schematic means the transistor
 netlists of netlist/ with estimated wire loads; no block is drawn yet. Rows
 not yet met, and parts not yet built, stand in `signoff/pending`.
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/adc.toml`
+inside `.ci/run` on a clean clone, on 2026-12-24, of the commit "Give the
+power bench room for shared cores". Values are given at tt / ss_cold /
+ff_hot; the power rows hold at tt alone. "Schematic" means the transistor
+netlists of netlist/ with estimated wire loads, the logic through d_cosim
+(the power bench: the logic synthesised onto the kit's cells).
+
+| Row | Limit | tt / ss_cold / ff_hot | Bench | From | Status |
+|---|---|---|---|---|---|
+| dc_levels_typical, dc_levels | at most 2 LSB | 0.57 / 0.43 / 1.43 LSB | levels | schematic | met |
+| gain_error_typical, gain_error | at most 2 % FS | 0.59 / 0.80 / 0.48 % | levels | schematic | met |
+| model_agreement | at most 1 LSB | not built | levels, model | - | pending |
+| sampled_sfdr | at least 68 dB | 91.8 / 93.4 / 81.0 dB | sampling | schematic | met |
+| sndr, sndr_stretch | at least 56 dB (59 dB stretch) | not built | model | - | pending |
+| inl, inl_stretch, dnl | at most 1 LSB (0.5 stretch), 0.5 LSB | not built | linearity | - | pending |
+| wake | at most 1 LSB | 0 / 0 / 0 LSB | wake | schematic | met |
+| converting_current | at most 400 uA | 132.0 uA at tt | power | schematic | met |
+| powerdown_current | at most 1 uA | 0.455 uA at tt | power | schematic | met |
+| comparator_noise | at most 600 uV rms | 275 / 145 / 405 uV rms (estimate from .noise) | comparator | schematic | met |
+| vcm_phase_margin | at least 45 deg | 76.7 / 76.1 / 77.2 deg | vcm_loop | schematic | met |
+| startup_fast_ramp | 0.95 to 1.05 | 1.000 / 1.000 / 1.000 | startup | schematic | met |
+| startup_slow_ramp | 0.95 to 1.05 | 1.000 / 1.000 / 1.000 | startup | schematic | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic | - | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not built | flow | - | pending |
+
+The project's own rows, from the design review:
+
+| Row | Limit | tt / ss_cold / ff_hot | Bench |
+|---|---|---|---|
+| switch_stress (R9) | at most 1.5 V | 1.30 / 1.33 / 1.40 V | sampling |
+| top_plate_excursion (R5) | at most 0.1 V | 0.077 / 0.027 / 0.042 V | wake |
+| comparator_hold (R1) | 0 | 0 / 0 / 0 | comparator |
+| comparator_decision | at most 8 ns | 1.03 / 7.57 / 0.54 ns | comparator |
+
+The planted fault vcm_miller_to_ground (tests/faults: the Vcm buffer's
+Miller capacitor tied to ground) is caught: on the patched buffer the
+vcm_loop bench of the same run reads 33.5 to 38.8 deg of phase margin over
+the three corners, below the 45 deg limit.
+
+The verdict of that run was `SIGNOFF OPEN`: the rows marked pending above
+stand in `signoff/pending`; the whole `.ci/run` took 57 minutes
+(doc/timing.rst).
 
 The eight DC levels of the levels bench at tt are converted as follows.
 
-LEVELS_TABLE
+Run: the levels bench of the same CI run, tt, schematic. The input is
+differential, at 0.5 V common mode, through 200 Ohm a side.
+
+| Level | Input (V, differential) | Code |
+|---|---|---|
+| 0 | -0.9000 | 48 |
+| 1 | -0.6429 | 180 |
+| 2 | -0.3857 | 313 |
+| 3 | -0.1286 | 445 |
+| 4 | +0.1286 | 578 |
+| 5 | +0.3857 | 710 |
+| 6 | +0.6429 | 842 |
+| 7 | +0.9000 | 975 |
+
+The worst distance from the endpoint line is 0.57 LSB and the gain error
+0.59 % FS. At ss_cold the codes are 47, 180, 312, 445, 578, 711, 843, 976,
+and at ff_hot 49, 181, 313, 445, 578, 709, 842, 975 (same run).
 
 ## 2 Ports
 
