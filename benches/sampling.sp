@@ -42,7 +42,7 @@ xw_sample sample 0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Front end
 * ----------------------------------------------------------------------------
-* awake, pd low
+* awake: the power-down clamp (fourth port) is off
 xswitch_p vinp topp sample 0 vdd 0 sample_switch
 xswitch_n vinn topn sample 0 vdd 0 sample_switch
 

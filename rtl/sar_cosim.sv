@@ -14,7 +14,6 @@ module sar_cosim (
     logic [8:0] dn;
     logic       sample;
     logic       comp_clk;
-    logic       pd_analog;
     logic       plate_clamp;
 
     // inputs: clk start pd comp
@@ -29,7 +28,7 @@ module sar_cosim (
         .dn          (dn),
         .sample      (sample),
         .comp_clk    (comp_clk),
-        .pd_analog   (pd_analog),
+        .pd_analog   (),
         .plate_clamp (plate_clamp)
     );
 

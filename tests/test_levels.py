@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from clipline import LSB_V, RecordError, levels, records
+from clipline import LSB_V, RecordError, levels, records, wake
 
 VOLTS = [-0.9 + k * 1.8 / 7 for k in range(8)]
 
@@ -105,8 +105,6 @@ def test_ready_before_any_sample_is_not_a_code():
 def test_wake_picks_codes_by_time_past_a_ready_glitch():
     # READY glitches while the supply rises, before the switches ever open;
     # the wake's first and settled codes are still the two after the release.
-    from clipline import wake
-
     vdd, step = 1.2, 1e-9
     times = [index * step for index in range(400)]
     codes = {150e-9: 300, 250e-9: 301, 350e-9: 301}
