@@ -241,3 +241,57 @@ its conversions by index, which the extra edge shifted past the end of the
 list (IndexError in the post-script of the wake bench at ss_cold). The wake
 measurement now takes each conversion with the time of its READY rise and
 picks those after the release by time; tests/test_levels.py holds the case.
+
+5. DAC unit array layout
+========================
+
+5.1 Top-plate straps on TopMetal1
+---------------------------------
+
+The first cut strapped each column's top plates on TopMetal1 and read
+0.104 LSB of layout DNL at tt (bench dac_array of signoff/dac_array.toml),
+above its 0.1 LSB row. The extraction gave every Metal3 bottom-plate track
+under a strap about 0.17 fF of fringe to the strap's end, whatever its
+group, and the Metal4 shield plane did not stop it. Each unit now has its
+own TopMetal1 pad, and the columns are strapped on TopMetal2. That fringe
+fell below 0.012 fF and the layout DNL to 0.011 LSB at tt.
+
+5.2 Top-plate parasitic above its budget
+----------------------------------------
+
+The top plate carries 44.6 fF to nets other than its own bottom plates at
+tt, 1.28 % of the 3.49 pF array, against the 1 % of the gain budget
+(bench dac_array, tt). With TopMetal1 straps it was 65.2 fF. Most of what
+is left is fringe where the straps cross the 0.25 um gaps between bottom
+plates down to the Metal4 shield, and the gaps are already near the 0.24 um
+minimum space. Halving the crossings would need two units a plate, which
+breaks the rule that every unit sees the same surroundings, so the
+overrun is kept and the gain error is read on the levels bench with the
+extracted array at every corner.
+
+5.3 Coupling between small groups
+---------------------------------
+
+With all ten bottom-plate tracks running under every column to their
+buses, neighbouring small groups coupled by 0.74 pF (b0 to b1, b0 to bu).
+A track whose group has no unit in a column is now tied to the shield plane
+there, which brings that coupling to 19.5 fF, against 46.7 fF from b0 to
+VSS. Coupling between bottom plates moves charge between driven nets only,
+so it changes settling, not the charge balance on the top plate.
+
+5.4 AC drive that stayed at zero
+--------------------------------
+
+In the array's AC bench, ``alter @vb8[acmag]`` left the drive at zero
+without an error, and every group read 0 fF. ``alter vb8 acmag = 1`` works.
+
+5.5 Density rules outside the deck's default run
+------------------------------------------------
+
+Metal5 covers about 90 % of the array, above the kit's 60 % maximum for
+Metal5 (M5.k), and the Metal4 shield plane is wider than 35 um with about
+2.4 % of openings, below the slit density of rule Slt.i. signoff's DRC of
+the array runs without the density rules (the configuration does not set
+``density``, since the array is not a finished tile), so neither is
+checked. Both must be met where the array is placed in the macro, by fill
+exclusion and slits of the shield plane.

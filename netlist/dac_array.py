@@ -5,6 +5,8 @@
 """Write netlist/dac_array.spice: 512 cap_cmim units of one DAC side.
 
 Every unit is its own instance, so a mismatch run draws each unit apart.
+The array is drawn (layout/dac_array.py), so this schematic holds the units
+alone and its wiring comes from the extraction.
 Run from the project root: python3 netlist/dac_array.py
 """
 
@@ -15,11 +17,6 @@ UNIT_W_UM = 2.0
 UNIT_L_UM = 2.0
 GROUPS = [("b8", 256), ("b7", 128), ("b6", 64), ("b5", 32), ("b4", 16),
           ("b3", 8), ("b2", 4), ("b1", 2), ("b0", 1), ("bu", 1)]
-
-# estimated wire loads
-TOP_WIRE_FF = 12.0          # top-plate routing across the array, to substrate
-BOTTOM_WIRE_FF_PER_UNIT = 0.25
-BOTTOM_WIRE_FF_BASE = 4.0
 
 
 def netlist():
@@ -37,12 +34,7 @@ def netlist():
         lines.append(f"* group {name}, {count} unit{'s' * (count > 1)}")
         for index in range(count):
             lines.append(f"xc_{name}_{index:03d} top {name} cap_cmim w={UNIT_W_UM}u l={UNIT_L_UM}u")
-        load = BOTTOM_WIRE_FF_BASE + BOTTOM_WIRE_FF_PER_UNIT * count
-        lines.append(f"xw_{name} {name} vss cparasitic c={load:.2f}f")
         lines.append("")
-    lines.append("* top-plate routing")
-    lines.append(f"xw_top top vss cparasitic c={TOP_WIRE_FF:.1f}f")
-    lines.append("")
     lines.append(".ends dac_array")
     return "\n".join(lines) + "\n"
 

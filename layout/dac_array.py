@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dac_array.py  draws one DAC side as a common-centroid cap_cmim array
+# ----------------------------------------------------------------------------
+"""Write the GDS of one DAC side: 512 cap_cmim units and a ring of dummies.
+
+Run from the project root: python3 layout/dac_array.py build/layout/dac_array.gds
+"""
+
+import pathlib
+import sys
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+METAL2, METAL2_PIN, METAL2_TEXT = (10, 0), (10, 2), (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4, METAL4_PIN, METAL4_TEXT = (50, 0), (50, 2), (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT = (134, 0), (134, 2), (134, 25)
+
+# ----------------------------------------------------------------------------
+# Sizes (um)
+# ----------------------------------------------------------------------------
+COLUMNS, ROWS = 32, 16
+PITCH = 5.05          # 4.8 um plate plus 0.25 um, above the 0.24 um wide-line space (M5.e)
+MIM_SIZE = 2.0        # the unit, cap_cmim w = l = 2.0 um
+PLATE = 4.8           # wider than MIM.c needs, so the plate hides ten taps below it
+VIA_MIM = 0.42        # TV1.a
+STRAP = 2.0           # TopMetal1 pad and TopMetal2 strap (TM2.a), over the MIM
+TOPVIA2_SIZE = 0.9    # TV2.a
+CUT = 0.19            # Via2 to Via4 (Vn.a)
+ISLAND = 0.44         # Metal4 landing of a tap, above the 0.144 um2 minimum area
+CLEAR = 0.24          # Metal4 island to shield plane (M4.e)
+TRACK = 0.2           # bottom-plate track on Metal3 (M3.a)
+TRACK_PITCH = 0.41    # M3.a plus M3.b
+TRACK_START = 0.68    # first track, so that every tap hole stays under its plate
+TAP_Y = 0.68          # taps in the plate margin below the MIM
+TIE = 0.66            # dummy top-plate tie, on the plate beside the MIM
+BUS = 0.6             # Metal2 group bus
+BUS_PITCH = 1.0
+BUS_DROP = 4.0        # buses beyond the extraction's 8 um fringe reach from the top plate
+HEADER = 2.0          # TM2.a; over the dummy row, which shields it from the substrate
+
+GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bu"]
+SIZES = {"b8": 256, "b7": 128, "b6": 64, "b5": 32, "b4": 16,
+         "b3": 8, "b2": 4, "b1": 2, "b0": 1, "bu": 1}
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, cx, cy, size):
+    box(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def label(cell, pin, text, name, x0, y0, x1, y1):
+    box(cell, pin, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
+
+
+# ----------------------------------------------------------------------------
+# Common-centroid placement
+# ----------------------------------------------------------------------------
+def placement():
+    """Group of every live cell, keyed by (column, row)."""
+    def mirror(cell):
+        return (COLUMNS - 1 - cell[0], ROWS - 1 - cell[1])
+
+    # Each test below is unchanged by the point reflection about the centre,
+    # so every group is a set of point-symmetric pairs.
+    group = {}
+    rest = []
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            if (column + row) % 2 == 0:
+                group[(column, row)] = "b8"
+            elif (column // 2 + row // 2) % 2 == 0:
+                group[(column, row)] = "b7"
+            elif (column // 4 + row // 4) % 2 == 0:
+                group[(column, row)] = "b6"
+            elif (column // 8 + row // 8) % 2 == 1:
+                group[(column, row)] = "b5"
+            else:
+                rest.append((column, row))
+
+    # remaining pairs by distance from the centre
+    centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    rest.sort(key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
+    pairs = []
+    for cell in rest:
+        if cell not in [member for pair in pairs for member in pair]:
+            pairs.append((cell, mirror(cell)))
+    order = ["b1"] + ["b0"] + ["b2"] * 2 + ["b3"] * 4 + ["b4"] * 8
+    for name, pair in zip(order, pairs):
+        if name == "b0":
+            group[pair[0]], group[pair[1]] = "b0", "bu"
+        else:
+            group[pair[0]] = group[pair[1]] = name
+    return group
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+def unit(cell, x, y):
+    """MIM, Vmim and Metal5 bottom plate of one cap_cmim."""
+    centre = PITCH / 2
+    square(cell, MIM, x + centre, y + centre, MIM_SIZE)
+    square(cell, METAL5, x + centre, y + centre, PLATE)
+    square(cell, VMIM, x + centre, y + centre, VIA_MIM)
+
+
+def track_x(name):
+    return TRACK_START + TRACK_PITCH * GROUPS.index(name)
+
+
+def draw(group):
+    cell = gdstk.Cell("dac_array")
+    low, high = -PITCH, (COLUMNS + 1) * PITCH
+    bottom, top = -PITCH, (ROWS + 1) * PITCH
+    margin = (PITCH - PLATE) / 2
+    strap_left = (PITCH - STRAP) / 2
+    bus_y = [bottom - BUS_DROP - BUS_PITCH * index for index in range(len(GROUPS))]
+    plane_bottom = bus_y[-1] - BUS
+
+    # dummy ring, plates and top plates to VSS
+    ring = [(i, j) for i in range(-1, COLUMNS + 1) for j in range(-1, ROWS + 1)
+            if i in (-1, COLUMNS) or j in (-1, ROWS)]
+    for i, j in ring:
+        x, y = i * PITCH, j * PITCH
+        unit(cell, x, y)
+        square(cell, VIA4, x + PITCH / 2, y + PITCH / 2, CUT)
+        if j in (-1, ROWS):
+            square(cell, TOPVIA1, x + TIE, y + PITCH / 2, VIA_MIM)
+        else:
+            square(cell, TOPVIA1, x + PITCH / 2, y + TIE, VIA_MIM)
+    for j in (-1, ROWS):
+        box(cell, TOPMETAL1, low, j * PITCH + strap_left, high, j * PITCH + strap_left + STRAP)
+    for i in (-1, COLUMNS):
+        box(cell, TOPMETAL1, i * PITCH + strap_left, bottom, i * PITCH + strap_left + STRAP, top)
+
+    # live units and their taps
+    shield = gdstk.rectangle((low, plane_bottom), (high, top), layer=METAL4[0], datatype=METAL4[1])
+    holes = []
+    for (column, row), name in group.items():
+        x, y = column * PITCH, row * PITCH
+        unit(cell, x, y)
+        tap_x, tap_y = x + track_x(name), y + TAP_Y
+        square(cell, METAL4, tap_x, tap_y, ISLAND)
+        square(cell, VIA4, tap_x, tap_y, CUT)
+        square(cell, VIA3, tap_x, tap_y, CUT)
+        hole = ISLAND + 2 * CLEAR
+        holes.append(gdstk.rectangle((tap_x - hole / 2, tap_y - hole / 2),
+                                     (tap_x + hole / 2, tap_y + hole / 2)))
+    for polygon in gdstk.boolean(shield, holes, "not", layer=METAL4[0], datatype=METAL4[1]):
+        cell.add(polygon)
+
+    # bottom-plate tracks, all ten under every column
+    # A track whose group has no unit in its column is tied to the shield
+    # instead of running to its bus. Every unit keeps the same wiring below,
+    # and the small groups do not carry 32 columns of track coupling.
+    track_top = (ROWS - 1) * PITCH + margin + PLATE
+    for column in range(COLUMNS):
+        used = {name for (place, _), name in group.items() if place == column}
+        for index, name in enumerate(GROUPS):
+            centre = column * PITCH + track_x(name)
+            if name in used:
+                box(cell, METAL3, centre - TRACK / 2, bus_y[index] - CUT / 2 - 0.1,
+                    centre + TRACK / 2, track_top)
+                square(cell, VIA2, centre, bus_y[index], CUT)
+            else:
+                box(cell, METAL3, centre - TRACK / 2, bottom + margin,
+                    centre + TRACK / 2, track_top)
+                square(cell, VIA3, centre, bottom + PITCH / 2, CUT)
+    for index, name in enumerate(GROUPS):
+        box(cell, METAL2, low - 3.0, bus_y[index] - BUS / 2, high, bus_y[index] + BUS / 2)
+        label(cell, METAL2_PIN, METAL2_TEXT, name,
+              low - 3.0, bus_y[index] - BUS / 2, low - 2.0, bus_y[index] + BUS / 2)
+    label(cell, METAL4_PIN, METAL4_TEXT, "vss", low, plane_bottom, low + 2.0, plane_bottom + 2.0)
+
+    # top plate: a TopMetal1 pad on every unit, one TopMetal2 strap a column
+    # and a header over the top dummy row
+    # The straps are TopMetal2 because TopMetal1 straps across the gaps
+    # between plates gave 65 fF of extracted top-plate parasitic, against 45
+    # fF here; the header crosses no bottom-plate wiring.
+    header_bottom = ROWS * PITCH + (PITCH - HEADER) / 2
+    for column in range(COLUMNS):
+        x = column * PITCH + strap_left
+        for row in range(ROWS):
+            y = row * PITCH + strap_left
+            box(cell, TOPMETAL1, x, y, x + STRAP, y + STRAP)
+            square(cell, TOPVIA2, x + STRAP / 2, y + STRAP / 2, TOPVIA2_SIZE)
+        box(cell, TOPMETAL2, x, margin, x + STRAP, header_bottom + HEADER)
+    box(cell, TOPMETAL2, strap_left, header_bottom,
+        (COLUMNS - 1) * PITCH + strap_left + STRAP, header_bottom + HEADER)
+    middle = COLUMNS * PITCH / 2
+    label(cell, TOPMETAL2_PIN, TOPMETAL2_TEXT, "top",
+          middle - 1.0, header_bottom, middle + 1.0, header_bottom + HEADER)
+    return cell
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: dac_array.py OUTPUT.gds", file=sys.stderr)
+        return 2
+    group = placement()
+    counts = {name: list(group.values()).count(name) for name in GROUPS}
+    if counts != SIZES:
+        print(f"placement gives {counts}", file=sys.stderr)
+        return 1
+    library = gdstk.Library("clipline", unit=1e-6, precision=5e-9)
+    library.add(draw(group))
+    target = pathlib.Path(argv[1])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

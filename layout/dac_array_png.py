@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dac_array_png.py  draws the DAC array's GDS into a PNG
+# ----------------------------------------------------------------------------
+"""python3 layout/dac_array_png.py build/layout/dac_array.gds doc/dac_array.png"""
+
+import os
+import pathlib
+import struct
+import sys
+import zlib
+
+import klayout.lay as lay
+
+WIDTH, HEIGHT = 960, 620
+LAYERS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+# drawn layers shown: Metal2 buses, Metal5 plates, MIM, TopMetal1 straps and
+# the TopMetal2 header; the Metal3 tracks and the Metal4 shield would hide them
+SHOWN = {(10, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
+
+
+def add_text(path, key, text):
+    """Insert a tEXt chunk after the PNG's header chunk."""
+    data = pathlib.Path(path).read_bytes()
+    chunk = key.encode("latin-1") + b"\0" + text.encode("latin-1")
+    block = struct.pack(">I", len(chunk)) + b"tEXt" + chunk
+    block += struct.pack(">I", zlib.crc32(b"tEXt" + chunk) & 0xFFFFFFFF)
+    header_end = 8 + 4 + 4 + 13 + 4
+    pathlib.Path(path).write_bytes(data[:header_end] + block + data[header_end:])
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: dac_array_png.py LAYOUT.gds PICTURE.png", file=sys.stderr)
+        return 2
+    source, target = argv[1], argv[2]
+    view = lay.LayoutView()
+    view.load_layout(source, True)
+    view.load_layer_props(os.path.expandvars(LAYERS))
+    for node in view.each_layer():
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, WIDTH, HEIGHT)
+    add_text(target, "Software", "layout/dac_array_png.py from build/layout/dac_array.gds (make layout)")
+    add_text(target, "Title", "dac_array, one DAC side: 512 cap_cmim units and the dummy ring")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
