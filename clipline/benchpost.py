@@ -11,11 +11,13 @@ import os
 import pathlib
 import sys
 
-from . import LSB_V, RecordError, levels, records, spectrum
+from . import LSB_V, RecordError, held, levels, records, spectrum
 
 LEVELS = 8
 SAMPLES = 64
 TONE_CYCLES = 31
+DROOP_INPUTS = 7
+IDLE_INPUTS = 2
 
 
 def _folder():
@@ -50,6 +52,20 @@ def post_sampling():
     print(f"held_sndr_db = {spectrum.sndr_db(held, TONE_CYCLES):.3f}")
 
 
+def post_droop():
+    rows = held.read_readings(_folder() / "droop.txt", ["volts", "first", "last", "residue"], DROOP_INPUTS)
+    worst_lsb, worst_input = held.worst_change(rows)
+    print(f"droop_lsb = {worst_lsb:.4f}")
+    print(f"droop_input_v = {worst_input:.4f}")
+
+
+def post_idle():
+    rows = held.read_readings(_folder() / "idle.txt", ["volts", "reference", "after", "residue"], IDLE_INPUTS)
+    worst_lsb, worst_input = held.worst_change(rows)
+    print(f"idle_error_lsb = {worst_lsb:.4f}")
+    print(f"idle_input_v = {worst_input:.4f}")
+
+
 def post_wake():
     from . import wake
     table = records.read_table(_folder() / "wake.txt", wake.COLUMNS)
@@ -71,7 +87,14 @@ def post_aperture():
     print(f"aperture_error_lsb = {code + 0.5 - held_code:.4f}")
 
 
-POSTS = {"levels": post_levels, "sampling": post_sampling, "wake": post_wake, "aperture": post_aperture}
+POSTS = {
+    "levels": post_levels,
+    "sampling": post_sampling,
+    "droop": post_droop,
+    "idle": post_idle,
+    "wake": post_wake,
+    "aperture": post_aperture,
+}
 
 
 def main(argv):

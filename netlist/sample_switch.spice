@@ -27,9 +27,12 @@ xhold_p1 bottom_hold sample      vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 a
 xhold_p2 bottom_hold sample_late vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * main switch
-* 16 um is about 110 ohm at mid-scale and 190 ohm at 1.1 V at ss_cold. The
-* shared drain strip faces the array, for the smaller junction there.
-xmain top gate vin vss sg13_lv_nmos w=16u l=0.13u ng=2 as=4.64p ad=2.32p ps=32.58u pd=16.29u
+* Its leakage while open droops the held plate on the side whose input lies
+* below it. Eight 1 um fingers leak about 6.4 nA at ff and 85 C with the
+* input at 4 mV and the plate at 0.44 V, against 23 nA for two 8 um fingers,
+* as narrow fingers leak less per um. They give about 250 ohm with 1.0 V in
+* at ss_cold. The top plate takes the inner drain strips, the smaller junction.
+xmain top gate vin vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.45p ad=1.16p ps=10.3625u pd=8.29u
 
 * boost capacitor, 14.1 um square
 xboost boost_top boost_bottom cap_cmim w=14.1u l=14.1u

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_held.py  droop and idle error of held samples
+# ----------------------------------------------------------------------------
+import pathlib
+
+import pytest
+
+from clipline import LSB_V, RecordError, benchpost, held
+
+CASES = pathlib.Path(__file__).parent / "cases"
+HEADER = ["volts", "first", "last", "residue"]
+
+
+def row(volts, first, change_lsb, residue=0.001):
+    return [volts, first, first + change_lsb * LSB_V, residue]
+
+
+def test_droop_of_two_lsb():
+    worst, volts = held.worst_change([row(-0.89, -0.88, -2.0), row(0.3, 0.29, 0.1)])
+    assert worst == pytest.approx(2.0, abs=1e-9)
+    assert volts == -0.89
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_changes_in_either_order(order):
+    rows = [row(-0.89, -0.88, -0.7), row(0.0, 0.0, 0.2), row(0.89, 0.88, +1.3)][::order]
+    worst, volts = held.worst_change(rows)
+    assert worst == pytest.approx(1.3, abs=1e-9)
+    assert volts == 0.89
+
+
+def test_rise_and_fall_count_alike():
+    rising, _ = held.worst_change([row(0.5, 0.49, +0.6)])
+    falling, _ = held.worst_change([row(0.5, 0.49, -0.6)])
+    assert rising == pytest.approx(falling)
+    assert rising == pytest.approx(0.6, abs=1e-9)
+
+
+def test_unconverged_plates_fail():
+    with pytest.raises(RecordError):
+        held.worst_change([row(0.3, 0.29, 0.1), row(0.03, 0.03, 0.1, residue=-0.0157)])
+
+
+def test_residue_of_shrunk_steps_passes_at_full_scale():
+    worst, _ = held.worst_change([row(-0.89, -0.888, 0.1, residue=-0.0149), row(0.3, 0.299, 0.2, residue=0.0065)])
+    assert worst == pytest.approx(0.2, abs=1e-9)
+
+
+def test_record_of_the_bench_reads_back():
+    rows = held.read_readings(CASES / "droop.txt", HEADER, 7)
+    worst, volts = held.worst_change(rows)
+    assert worst == pytest.approx((0.886786 - 0.883880) / LSB_V, abs=1e-6)
+    assert volts == -0.8913
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("lines", [
+    ["volts first last residue", "0.3 0.29 0.29"],
+    ["volts first last residue", "0.3 0.29 nan 0.001"],
+    ["volts first last residue", "0.3 0.29 x 0.001"],
+    ["volts first last", "0.3 0.29 0.29"],
+    ["0.3 0.29 0.29 0.001"],
+    [],
+])
+def test_garbled_record_fails(tmp_path, lines):
+    write(tmp_path / "droop.txt", lines)
+    with pytest.raises(RecordError):
+        held.read_readings(tmp_path / "droop.txt", HEADER, 1)
+
+
+def test_missing_input_or_file_fails(tmp_path):
+    write(tmp_path / "droop.txt", ["volts first last residue", "0.3 0.29 0.29 0.001"])
+    with pytest.raises(RecordError):
+        held.read_readings(tmp_path / "droop.txt", HEADER, 2)
+    with pytest.raises(RecordError):
+        held.read_readings(tmp_path / "absent.txt", HEADER, 1)
+
+
+@pytest.mark.parametrize("bench, record, figure, expected", [
+    ("droop", "droop.txt", "droop_lsb", (0.886786 - 0.883880) / LSB_V),
+    ("idle", "idle.txt", "idle_error_lsb", (0.883880 - 0.883490) / LSB_V),
+])
+def test_posts_print_their_figure(tmp_path, monkeypatch, capsys, bench, record, figure, expected):
+    (tmp_path / record).write_text((CASES / record).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main([bench]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed[figure]) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["droop", "idle"])
+def test_posts_fail_without_their_record(tmp_path, monkeypatch, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main([bench]) == 1
