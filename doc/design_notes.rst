@@ -152,6 +152,65 @@ stress_bulk_v apart from stress_v, which holds gate-source, gate-drain and
 drain-source pairs and stays below 1.5 V. A bulk NMOS switch has no cascode
 that lowers the gate-to-substrate voltage.
 
+3.8 Droop of the held plates
+----------------------------
+
+The open main switch leaks by subthreshold conduction on the side whose
+input lies below its plate, with its gate at 0 V and its source near 0 V at
+the trough of a -1 dBFS input at ff_hot's 0.45 V common mode. The droop
+bench, which converts seven DC inputs with the plates moved by the EMCS
+rule, read 1.07 LSB at ff_hot with the 16 um switch in two fingers (extracted
+array). A longer channel leaks more in this kit (at 16 um, ff and 85 C: 23,
+35, 58 and 73 nA at 0.13, 0.15, 0.18 and 0.2 um), so the length was kept.
+Narrow fingers leak less per micron: 8 um in eight 1 um fingers leaks
+6.4 nA against 23 nA for 16 um in two fingers, for about 2.4 times the
+on-resistance. With that switch the droop bench reads 0.0005, 0.0026 and
+0.218 LSB at tt, ss_cold and ff_hot.
+
+The first versions of the bench counted the unsettled return of every pair
+to Vcm as droop. When all nine pairs return at once, Vcm dips by 27 mV at
+ss_cold and needs about 1.5 cycles to recover. The second reading is
+therefore taken at the end of cycle 15, with every pair back at Vcm since
+cycle 13, which spans 464 ns against the 321 ns from the first comparison
+to the last, so the figure errs high. A start with the plates clamped to
+0 V pulled common-mode charge through the drivers and left Vcm 41 mV low
+at the first reading, so each run now starts with the plates at the input.
+
+3.9 Sampled SFDR at ff_hot and after the droop fix
+--------------------------------------------------
+
+With the 16 um switch, SFDR was 91.8 dB at tt and 81.0 dB at ff_hot. Short
+runs of the sampling deck at ff_hot showed a clean input node (97.4 dB) and
+a clean tracked plate just before the hold (98.3 dB). The third harmonic
+comes from the step of the held sample as the switch opens, -80.4 dBc at
+ff_hot against -91.1 dBc at tt. At 31.25 kHz that step falls to
+-92.6 dBc, so at ff_hot the opening instant depends on the slewing input.
+Moving the common mode from 0.45 to 0.5 V gives 84.8 dB, so about 3.4 dB of
+the loss comes from the trough reaching 4 mV.
+
+The narrower switch makes the opening step worse, and the sampled SFDR
+fell to 77.0, 75.1 and 78.9 dB at tt, ss_cold and ff_hot (bench sampling,
+extracted array). The step is static, since it appears with a 31.25 kHz
+tone too, and it is set by width (at tt, 16 um in eight fingers gives
+90.9 dB, 8 um in two fingers 80.7 dB). A narrower boost-to-gate PMOS, a
+stronger or weaker gate pull-down and a larger boost capacitor did not
+recover it.
+
+3.10 Levels error at ff_hot
+---------------------------
+
+The 1.43 LSB levels error at ff_hot, against 0.57 LSB at tt (the first
+converter, 16 um switch, schematic array), was traced with the droop deck
+at the eight level inputs. At the first comparison the held samples lie on
+a line within 0.04 LSB. By the last comparison the +-0.9 V levels had
+drooped outward by 1.48 LSB at ff_hot (0.01 LSB at tt), because the low
+input side sits near 0 V, and that bends the endpoint line by up to
+1.04 LSB. Converting the held samples with ideal decisions and a fitted DAC
+gain gives all eight tt codes and six of the eight ff_hot codes, so the
+rest of the 1.43 LSB comes from a one-code difference at two levels that
+these front-end runs do not contain. The comparator and logic timing are
+not tested by them.
+
 4. Converter and benches
 ========================
 
@@ -269,15 +328,30 @@ breaks the rule that every unit sees the same surroundings, so the
 overrun is kept and the gain error is read on the levels bench with the
 extracted array at every corner.
 
-5.3 Coupling between small groups
----------------------------------
+5.3 Bus capacitance of the bottom plates
+----------------------------------------
 
 With all ten bottom-plate tracks running under every column to their
 buses, neighbouring small groups coupled by 0.74 pF (b0 to b1, b0 to bu).
 A track whose group has no unit in a column is now tied to the shield plane
 there, which brings that coupling to 19.5 fF, against 46.7 fF from b0 to
-VSS. Coupling between bottom plates moves charge between driven nets only,
-so it changes settling, not the charge balance on the top plate.
+VSS. The tracks still load each group far beyond its share of the units.
+At tt b5 carries 218 fF of units, 465 fF to VSS and 673 fF and 350 fF of
+coupling to b6 and b4, and b7 and b8 couple by 1.12 pF.
+
+Coupling between bottom plates moves no charge onto the top plate once
+every driver has settled, but it slows the settling. The first levels run
+on the extracted array read 3.43 LSB at ss_cold (bench levels, against the
+2 LSB row), with codes 177 and 846 for the levels at -0.64 V and +0.64 V.
+A run that saved the bottom plates showed b5, parked at Vcm, kicked to
+0.65 V when b6 stepped, and still 0.21 V from Vcm 18 ns after its own
+return, at the next comparison. The Vcm gates and the rail switches of
+dac_driver were sized in proportion to the units, for the schematic's
+estimated bus loads. They now carry a fixed width on top of that share
+(Vcm gate 0.07 um a unit plus 2.4 um, rail NMOS 0.02 um a unit plus
+0.6 um, rail PMOS 0.08 um a unit plus 1.2 um), which gives time constants
+below about 2.9 ns into the extracted loads at ss_cold. The same levels run
+then reads 0.43 LSB at ss_cold.
 
 5.4 AC drive that stayed at zero
 --------------------------------

@@ -7,21 +7,27 @@
 * ----------------------------------------------------------------------------
 * Sizes
 * ----------------------------------------------------------------------------
-* rail switches, about 150 ohm into the 256-unit group at ss_cold
-.param w_rail_n = {max(0.6u, units*0.02u)}
-.param w_rail_p = {max(0.6u, units*0.08u)}
+* rail switches
+* The extracted array loads each bottom plate with its buses and their
+* coupling to the neighbouring groups (b5: 0.22 pF of units, 1.6 pF in all),
+* so the width carries an offset on top of its share of the units: about
+* 2.4 ns into that load at ss_cold for the middle groups.
+.param w_rail_n = {units*0.02u + 0.6u}
+.param w_rail_p = {units*0.08u + 1.2u}
 
 * Vcm gate, NMOS at 0.30 um length
 * At 1.08 V and -40 C the NMOS has 0.58 V of gate drive. A 0.13 um device then
 * sits near threshold (40 kohm um), while 0.30 um has a lower threshold and
-* gives about 7 kohm um, for a time constant near 0.6 ns in every group. The
+* gives about 7 kohm um. The gate must also pull a group back after a
+* neighbour's step kicks it through the bus coupling (0.15 V on b5 when b6
+* moves), within about 2.9 ns time constants for b8 to b4 at ss_cold. The
 * PMOS conducts little at 0.5 V, so it is kept small.
-.param w_mid_n = {max(0.6u, units*0.08u)}
+.param w_mid_n = {units*0.07u + 2.4u}
 .param w_mid_p = {max(0.6u, units*0.02u)}
 
-* gate drivers, sized on the switch gate load
-.param w_drive_n = {max(0.3u, units*0.006u)}
-.param w_drive_p = {max(0.6u, units*0.012u)}
+* gate drivers, sized on the Vcm gate load
+.param w_drive_n = {max(0.3u, w_mid_n*0.075)}
+.param w_drive_p = {2*w_drive_n}
 
 * ----------------------------------------------------------------------------
 * Break-before-make logic
