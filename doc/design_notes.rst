@@ -331,13 +331,11 @@ extracted array at every corner.
 5.3 Bus capacitance of the bottom plates
 ----------------------------------------
 
-With all ten bottom-plate tracks running under every column to their
-buses, neighbouring small groups coupled by 0.74 pF (b0 to b1, b0 to bu).
-A track whose group has no unit in a column is now tied to the shield plane
-there, which brings that coupling to 19.5 fF, against 46.7 fF from b0 to
-VSS. The tracks still load each group far beyond its share of the units.
-At tt b5 carries 218 fF of units, 465 fF to VSS and 673 fF and 350 fF of
-coupling to b6 and b4, and b7 and b8 couple by 1.12 pF.
+The first cut ran all ten bottom-plate tracks under every column to their
+buses, at minimum pitch, and tied a track whose group had no unit in that
+column to the shield plane. That loaded each group far beyond its share of
+the units. At tt b5 carried 218 fF of units, 482 fF to VSS and 673 fF and
+350 fF of coupling to b6 and b4, and b7 and b8 coupled by 1.12 pF.
 
 Coupling between bottom plates moves no charge onto the top plate once
 every driver has settled, but it slows the settling. The first levels run
@@ -345,13 +343,28 @@ on the extracted array read 3.43 LSB at ss_cold (bench levels, against the
 2 LSB row), with codes 177 and 846 for the levels at -0.64 V and +0.64 V.
 A run that saved the bottom plates showed b5, parked at Vcm, kicked to
 0.65 V when b6 stepped, and still 0.21 V from Vcm 18 ns after its own
-return, at the next comparison. The Vcm gates and the rail switches of
-dac_driver were sized in proportion to the units, for the schematic's
-estimated bus loads. They now carry a fixed width on top of that share
-(Vcm gate 0.07 um a unit plus 2.4 um, rail NMOS 0.02 um a unit plus
-0.6 um, rail PMOS 0.08 um a unit plus 1.2 um), which gives time constants
-below about 2.9 ns into the extracted loads at ss_cold. The same levels run
-then reads 0.43 LSB at ss_cold.
+return, at the next comparison. Two changes followed.
+
+* The Vcm gates and the rail switches of dac_driver, sized in proportion
+  to the units for the schematic's estimated bus loads, now carry a fixed
+  width on top of that share (Vcm gate 0.07 um a unit plus 2.4 um, rail
+  NMOS 0.02 um a unit plus 0.6 um, rail PMOS 0.08 um a unit plus 1.2 um).
+  With the first cut of the array, the same levels run then read 0.43 LSB
+  at ss_cold.
+* The array's second cut runs a group's track only in the columns where
+  it has units, in five lanes a column on an even pitch with no two
+  neighbouring groups on one layer (b8 and b7 on Metal3, b6 and b5 on
+  Metal2, the one small group of the column on Metal1), and drops the
+  tied-off tracks. b5 and b4 units in the upper half tap up to a second
+  bus above the array. The load on each node fell three to eight times for
+  b7 to b0 (b5: 335 fF in all, b0: 12.1 fF), and the coupling between
+  neighbouring groups fell to 38.6 fF (b6 to b7), 26.9 fF (b5 to b6) and
+  6.0 fF (b4 to b5). What is left between b7 and b8 (552 fF) is mostly the
+  plates' own fringe across the 0.25 um gaps, about 3.75 fF from a unit to
+  its b8 neighbours, which no wiring change removes. The minimum-width
+  track under the shield costs about 0.13 fF/um on every layer, so b4 to b0
+  still carry 1.1 to 1.25 times their own capacitance. The wider drivers
+  were kept, for margin at ss_cold.
 
 5.4 AC drive that stayed at zero
 --------------------------------

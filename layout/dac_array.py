@@ -15,6 +15,8 @@ import gdstk
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
 # ----------------------------------------------------------------------------
+METAL1 = (8, 0)
+VIA1 = (19, 0)
 METAL2, METAL2_PIN, METAL2_TEXT = (10, 0), (10, 2), (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -35,21 +37,21 @@ TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT = (134, 0), (134, 2), (134, 25)
 COLUMNS, ROWS = 32, 16
 PITCH = 5.05          # 4.8 um plate plus 0.25 um, above the 0.24 um wide-line space (M5.e)
 MIM_SIZE = 2.0        # the unit, cap_cmim w = l = 2.0 um
-PLATE = 4.8           # wider than MIM.c needs, so the plate hides ten taps below it
+PLATE = 4.8           # wider than MIM.c needs, so that the tap hole of every lane lies under it
 VIA_MIM = 0.42        # TV1.a
 STRAP = 2.0           # TopMetal1 pad and TopMetal2 strap (TM2.a), over the MIM
 TOPVIA2_SIZE = 0.9    # TV2.a
 CUT = 0.19            # Via2 to Via4 (Vn.a)
-ISLAND = 0.44         # Metal4 landing of a tap, above the 0.144 um2 minimum area
+ISLAND = 0.44         # Metal2 to Metal4 landing of a tap, above the 0.144 um2 minimum area
 CLEAR = 0.24          # Metal4 island to shield plane (M4.e)
-TRACK = 0.2           # bottom-plate track on Metal3 (M3.a)
-TRACK_PITCH = 0.41    # M3.a plus M3.b
-TRACK_START = 0.68    # first track, so that every tap hole stays under its plate
+TRACK = 0.21          # bottom-plate track, wide enough for the 0.01 um Metal1 enclosure of Via1 (V1.c)
 TAP_Y = 0.68          # taps in the plate margin below the MIM
 TIE = 0.66            # dummy top-plate tie, on the plate beside the MIM
-BUS = 0.6             # Metal2 group bus
-BUS_PITCH = 1.0
-BUS_DROP = 4.0        # buses beyond the extraction's 8 um fringe reach from the top plate
+BUS = 0.3             # Metal2 group bus
+BUS_PITCH = 1.5       # 1.2 um apart, a sixth of the sidewall coupling at minimum space
+BUS_DROP = 3.0        # first bus 8 um below the top-plate straps, beyond the extraction's fringe reach
+BUS_RISE = 6.7        # upper buses, 8 um above the header
+JOIN = 2.0            # joins beside the ring, 8.5 um from the outer straps
 HEADER = 2.0          # TM2.a; over the dummy row, which shields it from the substrate
 
 GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bu"]
@@ -122,8 +124,20 @@ def unit(cell, x, y):
     square(cell, VMIM, x + centre, y + centre, VIA_MIM)
 
 
-def track_x(name):
-    return TRACK_START + TRACK_PITCH * GROUPS.index(name)
+# Each column holds b8, b7, b6, b5 and exactly one of the small groups, one
+# track each at an even 0.97 um pitch. Neighbouring tracks never share a
+# layer: b8 and b7 on Metal3, b5 and b6 on Metal2, the small group on Metal1.
+LANES = {"b8": (METAL3, 0.585), "b5": (METAL2, 1.555), "b7": (METAL3, 3.495), "b6": (METAL2, 4.465)}
+SMALL_LANE = (METAL1, 2.525)
+
+# b5 and b4 have one unit a column at most, so a unit in the upper half is
+# tapped up to a second bus above the array, which halves the length of
+# their tracks.
+RAISED = ["b5", "b4"]
+
+
+def lane(name):
+    return LANES.get(name, SMALL_LANE)
 
 
 def draw(group):
@@ -132,8 +146,6 @@ def draw(group):
     bottom, top = -PITCH, (ROWS + 1) * PITCH
     margin = (PITCH - PLATE) / 2
     strap_left = (PITCH - STRAP) / 2
-    bus_y = [bottom - BUS_DROP - BUS_PITCH * index for index in range(len(GROUPS))]
-    plane_bottom = bus_y[-1] - BUS
 
     # dummy ring, plates and top plates to VSS
     ring = [(i, j) for i in range(-1, COLUMNS + 1) for j in range(-1, ROWS + 1)
@@ -152,43 +164,81 @@ def draw(group):
         box(cell, TOPMETAL1, i * PITCH + strap_left, bottom, i * PITCH + strap_left + STRAP, top)
 
     # live units and their taps
-    shield = gdstk.rectangle((low, plane_bottom), (high, top), layer=METAL4[0], datatype=METAL4[1])
+    shield = gdstk.rectangle((low, bottom), (high, top), layer=METAL4[0], datatype=METAL4[1])
     holes = []
     for (column, row), name in group.items():
         x, y = column * PITCH, row * PITCH
         unit(cell, x, y)
-        tap_x, tap_y = x + track_x(name), y + TAP_Y
+        layer, offset = lane(name)
+        tap_x, tap_y = x + offset, y + TAP_Y
         square(cell, METAL4, tap_x, tap_y, ISLAND)
         square(cell, VIA4, tap_x, tap_y, CUT)
         square(cell, VIA3, tap_x, tap_y, CUT)
+        if layer != METAL3:
+            square(cell, METAL3, tap_x, tap_y, ISLAND)
+            square(cell, VIA2, tap_x, tap_y, CUT)
+        if layer == METAL1:
+            square(cell, METAL2, tap_x, tap_y, ISLAND)
+            square(cell, VIA1, tap_x, tap_y, CUT)
         hole = ISLAND + 2 * CLEAR
         holes.append(gdstk.rectangle((tap_x - hole / 2, tap_y - hole / 2),
                                      (tap_x + hole / 2, tap_y + hole / 2)))
     for polygon in gdstk.boolean(shield, holes, "not", layer=METAL4[0], datatype=METAL4[1]):
         cell.add(polygon)
 
-    # bottom-plate tracks, all ten under every column
-    # A track whose group has no unit in its column is tied to the shield
-    # instead of running to its bus. Every unit keeps the same wiring below,
-    # and the small groups do not carry 32 columns of track coupling.
-    track_top = (ROWS - 1) * PITCH + margin + PLATE
-    for column in range(COLUMNS):
-        used = {name for (place, _), name in group.items() if place == column}
-        for index, name in enumerate(GROUPS):
-            centre = column * PITCH + track_x(name)
-            if name in used:
-                box(cell, METAL3, centre - TRACK / 2, bus_y[index] - CUT / 2 - 0.1,
-                    centre + TRACK / 2, track_top)
-                square(cell, VIA2, centre, bus_y[index], CUT)
+    # bottom-plate tracks and buses, the small groups on the rows nearest
+    # the array
+    # A track runs only where its group has a unit, so a group's wiring
+    # grows with its size. b0 and bu end in a pin with no bus.
+    rows = {"b0": 0, "bu": 0, "b1": 0, "b2": 1, "b3": 2, "b4": 3,
+            "b5": 4, "b6": 5, "b7": 6, "b8": 7}
+    for name in GROUPS:
+        bus_y = bottom - BUS_DROP - BUS_PITCH * rows[name]
+        highest = {}
+        for (column, row), member in group.items():
+            if member == name:
+                highest[column] = max(row, highest.get(column, 0))
+        layer, offset = lane(name)
+        centres, raised = [], []
+        for column, row in sorted(highest.items()):
+            centre = column * PITCH + offset
+            if name in RAISED and row >= ROWS // 2:
+                raised.append(centre)
+                box(cell, layer, centre - TRACK / 2, row * PITCH + TAP_Y - CUT / 2 - 0.1,
+                    centre + TRACK / 2, top + BUS_RISE + CUT / 2 + 0.1)
+                if layer == METAL1:
+                    square(cell, VIA1, centre, top + BUS_RISE, CUT)
+                continue
+            centres.append(centre)
+            end = row * PITCH + TAP_Y + CUT / 2 + 0.1
+            # Metal2 tracks change to Metal3 below the array to cross the
+            # small groups' buses
+            start = bus_y if layer != METAL2 else bottom - 1.0
+            box(cell, layer, centre - TRACK / 2, start - CUT / 2 - 0.1, centre + TRACK / 2, end)
+            if layer == METAL1:
+                square(cell, VIA1, centre, bus_y, CUT)
             else:
-                box(cell, METAL3, centre - TRACK / 2, bottom + margin,
-                    centre + TRACK / 2, track_top)
-                square(cell, VIA3, centre, bottom + PITCH / 2, CUT)
-    for index, name in enumerate(GROUPS):
-        box(cell, METAL2, low - 3.0, bus_y[index] - BUS / 2, high, bus_y[index] + BUS / 2)
-        label(cell, METAL2_PIN, METAL2_TEXT, name,
-              low - 3.0, bus_y[index] - BUS / 2, low - 2.0, bus_y[index] + BUS / 2)
-    label(cell, METAL4_PIN, METAL4_TEXT, "vss", low, plane_bottom, low + 2.0, plane_bottom + 2.0)
+                square(cell, VIA2, centre, bus_y, CUT)
+            if layer == METAL2:
+                box(cell, METAL3, centre - TRACK / 2, bus_y - CUT / 2 - 0.1,
+                    centre + TRACK / 2, start + CUT / 2 + 0.1)
+                square(cell, VIA2, centre, start, CUT)
+
+        # upper bus and its join beside the ring, on the side of the raised
+        # columns
+        first, last = centres[0] - 0.3, centres[-1] + 0.3
+        if raised:
+            join = low - JOIN - BUS if raised[0] < COLUMNS * PITCH / 2 else high + JOIN
+            first, last = min(first, join), max(last, join + BUS)
+            box(cell, METAL2, min(raised[0] - 0.3, join), top + BUS_RISE - BUS / 2,
+                max(raised[-1] + 0.3, join + BUS), top + BUS_RISE + BUS / 2)
+            box(cell, METAL2, join, bus_y - BUS / 2, join + BUS, top + BUS_RISE + BUS / 2)
+
+        # at least 0.6 um long, so that a stub meets the Metal2 minimum area
+        box(cell, METAL2, first, bus_y - BUS / 2, last, bus_y + BUS / 2)
+        label(cell, METAL2_PIN, METAL2_TEXT, name, centres[0] - TRACK / 2, bus_y - BUS / 2,
+              centres[0] + TRACK / 2, bus_y + BUS / 2)
+    label(cell, METAL4_PIN, METAL4_TEXT, "vss", low, bottom, low + 2.0, bottom + 2.0)
 
     # top plate: a TopMetal1 pad on every unit, one TopMetal2 strap a column
     # and a header over the top dummy row
