@@ -60,11 +60,9 @@ netlist/dac_array.spice: netlist/dac_array.py
 
 layout: $(BUILD)/layout/dac_array.gds
 
-# The GDS is removed when the rule check fails, so that a second make does
-# not take it as built.
-$(BUILD)/layout/dac_array.gds: layout/dac_array.py layout/rule_check.py | $(BUILD)/requirements.stamp
+# signoff/dac_array.toml runs the kit's DRC and LVS on it
+$(BUILD)/layout/dac_array.gds: layout/dac_array.py | $(BUILD)/requirements.stamp
 	$(PYTHON) layout/dac_array.py $@
-	$(PYTHON) layout/rule_check.py $@ || { rm -f $@; exit 1; }
 
 # the committed picture, remade only on request
 doc/dac_array.png: $(BUILD)/layout/dac_array.gds layout/dac_array_png.py

@@ -31,6 +31,9 @@ xbuffer_pd pd_logic pd vdd 0 digital_buffer
 xbias      ibias pd vdd 0 bias
 xvcm       vref vcm vcm ibias pd vdd 0 vcm_buffer
 xw_vcm     vcm 0 cparasitic c=60f
+* a guess for the operating point only: at ss_cold with a 0.3 V input the
+* Vcm buffer and bias left the Newton iteration at NaN without it
+.nodeset v(vcm)={vref/2}
 
 * ----------------------------------------------------------------------------
 * Input, DC, 200 ohm a side

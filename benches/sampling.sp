@@ -7,6 +7,8 @@ sampling  bootstrapped switches into both DAC arrays, 64 coherent samples
 .include ../netlist/dac_array.spice
 .include ../netlist/dac_driver.spice
 .include ../netlist/digital_buffer.spice
+.include ../netlist/vcm_buffer.spice
+.include ../netlist/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -15,11 +17,17 @@ vsupply vdd 0 {vdd}
 
 vreference vref_source 0 {vref}
 rreference vref_source vref 50
+xw_vref    vref 0 cparasitic c=60f
 
-* Vcm buffer stand-in, 100 ohm with 5 pF of decoupling
-vcommon vcm_source 0 {vref/2}
-rcommon vcm_source vcm 100
-ccommon vcm 0 5p
+* the macro's own Vcm buffer and bias, awake, with the Vcm wire's load
+vpd        pd_logic 0 0
+xbuffer_pd pd_logic pd vdd 0 digital_buffer
+xbias      ibias pd vdd 0 bias
+xvcm       vref vcm vcm ibias pd vdd 0 vcm_buffer
+xw_vcm     vcm 0 cparasitic c=60f
+* a guess for the operating point only: at ss_cold with a 0.3 V input the
+* Vcm buffer and bias left the Newton iteration at NaN without it
+.nodeset v(vcm)={vref/2}
 
 * ----------------------------------------------------------------------------
 * Input, -1 dBFS at 31/64 of 2 MS/s

@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # held.py  droop and idle error of held top-plate samples
 # ----------------------------------------------------------------------------
-import math
-import pathlib
-
-from . import LSB_V, RecordError
+from . import LSB_V, RecordError, records
 
 # The top-plate parasitic shrinks every step, by up to the specification's
 # 2 % gain-error limit, so a converged plate may keep 2 % of its input plus
@@ -14,24 +11,11 @@ CONVERGED_SHARE = 0.02
 
 
 def read_readings(path, header, count):
-    """Read a table of exactly count rows under the given header words, all finite."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != list(header):
+    """Read a table of exactly count rows under the given header words, in that order, all finite."""
+    table = records.read_table(path, header)
+    if list(table) != list(header):
         raise RecordError(f"{path} does not start with the header '{' '.join(header)}'")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise RecordError(f"{path} line {number} has {len(words)} fields, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RecordError(f"{path} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path} line {number} is not finite")
-        rows.append(values)
+    rows = [list(row) for row in zip(*table.values())]
     if len(rows) != count:
         raise RecordError(f"{path} holds {len(rows)} rows, not {count}")
     return rows

@@ -196,6 +196,17 @@ tone too, and it is set by width (at tt, 16 um in eight fingers gives
 stronger or weaker gate pull-down and a larger boost capacitor did not
 recover it.
 
+The step came from the device input, which ties the boost capacitor's
+bottom plate to the input while tracking. The bottom plate is grounded
+while the gate is still high, so input draws charge from the signal through
+its source resistance as the main switch opens. At 2 um that kick reached
+68 mV at mid-scale through 200 Ohm at tt. At 1 um, one finger, the sampled
+SFDR is 90.6, 81.6 and 92.2 dB at tt, ss_cold and ff_hot, with a switch
+stress of 1.342, 1.344 and 1.405 V (development runs of the sampling bench
+of the adc configuration, one corner each, extracted array, real Vcm buffer
+and bias). Narrower than 1 um the gate stands more than 1.45 V above the
+grounded plate in that moment, so 1 um was kept.
+
 3.10 Levels error at ff_hot
 ---------------------------
 
@@ -210,6 +221,19 @@ gain gives all eight tt codes and six of the eight ff_hot codes, so the
 rest of the 1.43 LSB comes from a one-code difference at two levels that
 these front-end runs do not contain. The comparator and logic timing are
 not tested by them.
+
+3.11 Operating point of the front-end decks at ss_cold
+-----------------------------------------------------
+
+With the 1 um input device, the droop bench at ss_cold stopped at its fifth
+input (0.3 V): gmin and source stepping failed, and every node of the Vcm
+buffer and the bias stood at NaN ("trouble with node vref"). A run of that
+input alone failed the same way, so it was no state left by the earlier
+inputs. Either a node set of Vcm at half the reference or ngspice's KLU
+solver let the operating point converge, to the same held sample within
+2 uV. The droop, idle and sampling decks, which start from an operating
+point with the Vcm buffer and bias awake, now set Vcm to half the reference
+as a guess for the operating point only.
 
 4. Converter and benches
 ========================
@@ -238,10 +262,26 @@ note stands in each run's report.
 
 The kit's standard cells, about 300 of them, take about 9 CPU minutes for
 each microsecond of transient at tt (logic alone, reltol 1e-4). A power
-bench of 5.5 us would have taken most of an hour. The power bench now
-averages power-down from 0.3 to 0.5 us, holds START across the release of
-PD, and averages the converting current over the one conversion between
-the first two READY pulses, which ends its record at 2.5 us.
+bench of 5.5 us would have taken most of an hour, and the first split of it
+(2.5 us of the whole converter with the logic on the kit's cells) took
+51 minutes in CI (review finding R11).
+
+The power bench is now a command bench of four single-threaded ngspice
+runs, two at a time. The converter runs with the logic through d_cosim,
+whose logic draws nothing; the synthesised logic runs alone on the kit's
+cells, under the same supply, CLK, START and PD, loaded by the
+digital_buffer inputs that it drives, with those buffers on a supply of
+their own. Each half has a power-down record (0.5 us, PD high, averaged
+from 0.3 to 0.5 us) and a converting record that ends after the first
+conversion. The logic's converting record replays the comparator output of
+the converter's record, so it takes the same decisions; the bench fails if
+the two records convert from different clock edges or to different codes.
+The macro's current is the sum of the converter's VDD and VREF current and
+the logic's VDD current. At tt (development run of the power bench, adc
+configuration, extracted array) it read 135.96 uA converting (56.97 uA
+analog supply, 13.07 uA reference, 65.92 uA logic) and 0.456 uA in
+power-down (0.399 uA of it the logic), in 901 s of wall time and 1007 s of
+CPU: the logic's converting record alone took 791 s.
 
 4.3 Top plates below ground after power-down
 --------------------------------------------
@@ -301,6 +341,55 @@ list (IndexError in the post-script of the wake bench at ss_cold). The wake
 measurement now takes each conversion with the time of its READY rise and
 picks those after the release by time; tests/test_levels.py holds the case.
 
+4.7 Logic delay at the slow corner
+----------------------------------
+
+Every converter run gave the logic 10 ps of delay (review finding R16). The
+logic_delay bench runs the synthesised logic alone on the kit's cells, with
+the D input of each output register (up, dn, track_end, compare_window)
+cut to a source that changes 5 ns after every rising edge, so that each
+output moves at every other falling edge without a whole conversion's
+worth of sequencing. Every output is loaded by the digital_buffer that it
+drives in the converter. From the last clock crossing before each output's
+crossing (development runs of the logic_delay bench, adc configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - up, dn (ns)
+     - comp_clk (ns)
+     - sample (ns)
+   * - tt
+     - 0.80
+     - 0.85
+     - 1.95
+   * - ss_cold
+     - 1.32
+     - 1.37
+     - 3.15
+   * - ff_hot
+     - 0.60
+     - 0.62
+     - 1.35
+
+up and dn come from registers on the falling edge, and comp_clk is the
+gated clock ANDed with the compare window, so the two reach the array and
+the comparator within 0.06 ns of each other at every corner: the half
+period in which a pair settles before the next comparison is nearly whole.
+What the delay takes is the comparator's time, from comp_clk rising to the
+falling edge at which the logic registers q. The converter decks now give
+d_cosim 3.5 ns for every output at every corner, more than the slowest
+output at ss_cold, which leaves the comparator 14.4 ns against its 7.57 ns
+decision time at 1 mV at ss_cold. The own row logic_delay holds the cells'
+slowest output to the 3.5 ns, and the next issue's model takes the delays
+per corner.
+
+The first logic_delay run at ss_cold did not finish in its 20 minutes with
+ngspice's default Sparse 1.3 solver, against 3 minutes at tt. The first
+60 ns of the deck took 33 s with KLU and more than 150 s with Sparse 1.3,
+with the same delays at tt to 0.1 ps, so the deck selects KLU.
+
 5. DAC unit array layout
 ========================
 
@@ -327,6 +416,19 @@ minimum space. Halving the crossings would need two units a plate, which
 breaks the rule that every unit sees the same surroundings, so the
 overrun is kept and the gain error is read on the levels bench with the
 extracted array at every corner.
+
+Variants of the layout script, each extracted by the dac_array bench at tt
+(development runs, not kept): without the Metal4 shield the parasitic
+falls to 17.4 fF but the DNL rises from 0.012 to 0.29 LSB, since every
+group's tracks then reach the top plate; slots in the shield under the
+gaps between columns, where no track runs, give 39.4 fF at the same DNL;
+dropping the dummy ring's TopMetal1 strap under the header gives 42.7 fF;
+the header one pitch higher, beyond the ring, 50.8 fF. The shield stays
+whole. With the switch, the comparator and their wiring the converter's
+gain error reads 1.67 % at tt and ss_cold and 1.89 % at ff_hot (development
+runs of the levels bench, adc configuration, extracted array), inside the
+2 % of the specification; at ff_hot the two end codes lie one code further
+out than at tt.
 
 5.3 Bus capacitance of the bottom plates
 ----------------------------------------

@@ -38,8 +38,11 @@ here is a bench of ``signoff/adc.toml`` unless it says otherwise.
      - degrades SNDR
      - The switches open at the falling edge of cycle 2, half a cycle
        before the first comparison.
-     - RTL sequence test (tests/rtl); the aperture make target at ss_cold
-       is not built yet and is listed in signoff/pending.
+     - RTL sequence test (tests/rtl); ``make aperture`` (bench aperture of
+       signoff/adc.toml at ss_cold, extracted array, run once outside CI
+       on 2026-12-25 in 241 s): a sine of 0.99 V peak crossing zero at
+       the opening edge was held at 11.19 mV and converted to code 517,
+       0.23 LSB from the held value.
    * - R3
      - The boost capacitors lost their charge in power-down, so the
        switches never tracked after wake; Vcm needed about 0.82 us to slew
@@ -128,15 +131,19 @@ against the design as built.
      - fixed
      - sample is high only in cycles 0 to 2 and through the wake count, and
        low while idle, so the boost capacitors recharge between conversions. The RTL sequence test
-       checks that the switches stay open while idle; a transistor
-       conversion after a long idle is listed in signoff/pending.
+       checks that the switches stay open while idle; the idle bench
+       converts after 100 us with sample low (own row long_idle, ff_hot),
+       finding R13 below.
    * - 3
      - A layout coupling of 3.2 fF onto the pair-8 wiring widens the code
        at +-0.5 FS by 0.5 LSB, which only the extracted array would show.
-     - not built yet
-     - The drawn array gets its own analog configuration and its extracted
-       netlist replaces the schematic in every converter bench. Listed in
-       signoff/pending under dac_layout.
+     - built
+     - The drawn array has its own analog configuration,
+       signoff/dac_array.toml, whose rows take the DNL at the major
+       transitions from the extracted group capacitances, and its
+       extracted netlist replaces the schematic in every converter bench
+       (finding R15 below). Its planted fault straps one b7 unit to the b6
+       bus.
    * - 4
      - With PD low while the supply rises, no reset occurs and the
        registers start anywhere.
@@ -144,3 +151,90 @@ against the design as built.
      - The README's port table requires PD high while VDD rises. The RTL
        sequence test starts from scrambled registers with PD high, and the
        power bench raises the supply with PD high.
+
+3. Review of the first converter
+================================
+
+The review of the first converter and of the plan for the drawn array
+(findings R11 to R17) and of the plan (P1 to P3) is covered as below. A
+run named here is a bench of ``signoff/adc.toml`` in the clean-clone CI run
+that doc/timing.rst records, unless it says otherwise; its figures stand in
+the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - No.
+     - Change
+     - Covered by
+   * - R11
+     - The configurations run at once in ``.ci/run`` (adc on seven jobs,
+       dac_array on one). The power bench is a command bench of four
+       single-threaded runs, two at a time: the converter with the logic
+       through d_cosim and the synthesised logic alone on the kit's cells,
+       each as a power-down and a converting record, their currents added
+       (design notes, section 4.2).
+     - doc/timing.rst: every run's time from the CI run, their CPU sum,
+       the whole run and the estimate for the next issue; bench power
+       (locked rows converting_current and powerdown_current) at tt.
+   * - R12
+     - The main switch is 8 um in eight 1 um fingers, which leaks 6.4 nA at
+       ff and 85 C against 23 nA for 16 um in two fingers (design notes,
+       section 3.8). The device that ties the boost capacitor to the input
+       is 1 um, which brought the sampled SFDR back (section 3.9). Section
+       3.10 says what set the 1.43 LSB levels error at ff_hot.
+     - bench droop (own row droop, 0.5 LSB) at every corner: seven DC
+       inputs over the range, plates moved by the EMCS rule, read at the
+       first comparison and at the end of cycle 15; bench sampling
+       (locked row sampled_sfdr) at every corner.
+   * - R13
+     - The idle deck holds sample low for 100 us at a 20 ns step and then
+       samples, against a sample of the same input without the idle.
+     - bench idle (own row long_idle, 0.25 LSB) at ff_hot. ``make
+       aperture`` at ss_cold, run once outside CI: see R2 in section 1.
+   * - R14
+     - y2.txt removed.
+     - the project's root holds no such file.
+   * - R15
+     - netlist/dac_array.spice has no wire loads; the top-plate pin lands
+       on a TopMetal2 header along the array's top edge, beside the
+       comparator, so the comparator's input wiring of adc_core.spice
+       (3 fF) and the 18 fF of the sampling, droop and idle decks stay as
+       estimates of the wire beyond the array.
+     - cells.spice of the levels run folder at tt of the CI run begins
+       "dac_array, extracted by Magic": 619 cap_cmim devices (512 units
+       and the dummy ring) and the coupling capacitances Cw0 onwards. The
+       levels, wake, power, sampling, droop and idle benches list
+       dac_array among their cells, whose layout and C-only parasitics
+       signoff/adc.toml gives.
+   * - R16
+     - The logic_delay bench runs the synthesised logic on the kit's cells
+       at every corner; the converter decks give d_cosim 3.5 ns, more than
+       the slowest output at ss_cold (design notes, section 4.7).
+     - bench logic_delay (own row logic_delay, at most 3.5 ns) at every
+       corner. The model's settling residuals after that delay are the
+       next issue's, listed in signoff/pending under model.
+   * - R17
+     - ``make test`` and ``make levels`` install the Python packages of
+       requirements.txt for the python3 that they run (target setup), and
+       ``.ci/run`` calls the same targets. ``make levels`` ends with status
+       0 when the converter converts and prints which rows it could not
+       judge.
+     - ``.ci/run`` on a clean clone with an empty HOME; the make targets
+       test and levels.
+   * - P1
+     - Own rows with the INL and DNL figures and limits at ss_cold and
+       ff_hot over the same 20 seeds.
+     - not built yet: the linearity bench of the next issue, listed in
+       signoff/pending under linearity.
+   * - P2
+     - The power bench's cells from the flow's final netlist.
+     - not built yet: the flow of the next issue, listed in signoff/pending
+       under flow.
+   * - P3
+     - Power-down and converting windows as separate runs (R11); the idle
+       case in its own deck with a coarse step at ff_hot only (R13).
+     - benches power and idle as above. The levels bench's block runs
+       beside its converter transient come with the model of the next
+       issue, listed in signoff/pending under model.

@@ -24,7 +24,12 @@ acosim [clk_d start_d pd_d q_d]
 +  up8 up7 up6 up5 up4 up3 up2 up1 up0
 +  dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +  sample_d comp_clk_d clamp_d] null sar
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=10p
+* delay: the logic's slowest clock-to-output path on the kit's cells is
+* 3.15 ns at ss_cold (sample; up and dn 1.32 ns, comp_clk 1.37 ns), 1.95 ns
+* at tt and 1.35 ns at ff_hot (bench logic_delay). Every output takes 3.5 ns
+* at every corner, so each converter run sees at least the slow corner's
+* delay; the own row logic_delay holds the cells to it.
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=3.5n
 
 abridge_out
 + [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ready_d

@@ -2,8 +2,9 @@
 * adc_core.spice  analog core of the converter below its logic
 * ----------------------------------------------------------------------------
 * Every logic output reaches the analog blocks and the pins through a
-* digital_buffer on VDD. adc.spice puts the co-simulated logic above it and
-* adc_gates.spice the synthesised cells.
+* digital_buffer on VDD. adc.spice puts the co-simulated logic above it;
+* the power and logic_delay benches run the synthesised cells
+* (adc_gates.spice) alone, loaded by the buffers that they drive here.
 
 .include sample_switch.spice
 .include dac_array.spice

@@ -47,8 +47,13 @@ xcharge_bottom boost_bottom bottom_hold vss vss       sg13_lv_nmos w=3.0u l=0.13
 * top_pass is kept narrow. When sample falls it still conducts from boost_top
 * into the gate until the bottom plate is grounded, for longer at high inputs,
 * and at 3 um that fight cost about 3 dB of SFDR at ss_cold.
+* input is kept narrow as well. The bottom plate is grounded while the gate is
+* still high, so input draws from the signal through its source resistance as
+* the main switch opens. At 2 um that kick reached 68 mV at mid-scale through
+* 200 ohm at tt and held the SFDR near 77 dB. Below 1 um the gate stands more
+* than 1.45 V above the grounded plate in that moment.
 xtop_pass gate gate_drive boost_top    boost_top sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.435p ad=0.2175p ps=3.58u pd=1.79u
-xinput    vin  gate       boost_bottom vss       sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.58p  ad=0.29p   ps=4.58u pd=2.29u
+xinput    vin  gate       boost_bottom vss       sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p   ps=2.58u pd=2.58u
 
 * top_pass gate drive
 * gate_drive follows boost_bottom while tracking, so top_pass sees VDD at most

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic_delay.py  cut logic and deck of the logic_delay bench
+# ----------------------------------------------------------------------------
+"""The logic_delay bench's command, run by signoff from the project's root."""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+from clipline import RecordError, logic_delay, records
+from clipline.command import ERROR, TRANSIENT_OP, BenchError, environment, kit_cells, log_failure
+
+ROOT = pathlib.Path.cwd()
+LOGIC = ROOT / "netlist/adc_gates.spice"
+DECK = ROOT / "benches/logic_delay.sp"
+TOP = "sar_logic"
+REGISTERS = [f"up_{bit}" for bit in range(8, -1, -1)] + [f"dn_{bit}" for bit in range(8, -1, -1)] + ["track_end", "compare_window"]
+
+
+# ----------------------------------------------------------------------------
+# Cut logic
+# ----------------------------------------------------------------------------
+def logic_netlist():
+    """The cell netlist that adc_gates.spice includes."""
+    found = re.findall(r"""(?im)^\s*\.include\s+['"]?([^'"\s]+)""", LOGIC.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{LOGIC} should include exactly one netlist, not {len(found)}")
+    path = (LOGIC.parent / found[0]).resolve()
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run 'make logic'")
+    return path
+
+
+def cut(text, kit_text):
+    """sar_logic_cut: sar_logic with the D input of each register in REGISTERS moved to a port d_NAME."""
+    pins = {match[1].lower(): match[2].split() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", kit_text)}
+    lines, moved = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", TOP]:
+            line = f".subckt {TOP}_cut " + " ".join(words[2:] + [f"d_{name}" for name in REGISTERS])
+        elif words[:1] == [".ends"]:
+            line = f".ends {TOP}_cut"
+        elif words and words[0].lower().startswith("x") and words[-1].lower() in pins:
+            order = pins[words[-1].lower()]
+            if {"Q", "D", "CLK"} <= set(order) and len(order) == len(words) - 2:
+                nodes = dict(zip(order, words[1:-1]))
+                if nodes["Q"] in REGISTERS:
+                    words[1 + order.index("D")] = f"d_{nodes['Q']}"
+                    moved.append(nodes["Q"])
+                    line = " ".join(words)
+        lines.append(line)
+    if sorted(moved) != sorted(REGISTERS):
+        raise BenchError(f"registers not found in the logic: {', '.join(sorted(set(REGISTERS) - set(moved)))}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
+        cells = kit_cells()
+        (folder / "logic_cut.spice").write_text(cut(logic_netlist().read_text(), cells.read_text()))
+        title, *body = DECK.read_text().splitlines()
+        includes = [f'.include "{path}"' for path in (header, netlist, cells, folder / "logic_cut.spice")]
+        # The deck's own includes are relative to benches/.
+        body = [re.sub(r"(?i)^\.include\s+(\S+)$", lambda match: f'.include "{DECK.parent / match[1]}"', line) for line in body]
+        (folder / "logic_delay.sp").write_text("\n".join([title, *includes, *body]) + "\n")
+        with open(folder / "logic_delay.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "logic_delay.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        failure = log_failure((folder / "logic_delay.log").read_text(errors="replace"), done.returncode, ERROR + TRANSIENT_OP)
+        if failure:
+            raise BenchError(f"{failure}; see {folder}/logic_delay.log")
+        table = records.read_table(folder / "logic_delay.txt", logic_delay.COLUMNS)
+        found = logic_delay.figures(table, vdd)
+    except (BenchError, RecordError, OSError) as error:
+        print(f"logic_delay bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

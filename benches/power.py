@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# power.py  split power bench: analog and logic runs side by side
+# ----------------------------------------------------------------------------
+"""The power bench's command, run by signoff from the project's root."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+from clipline import BITS, RecordError, power, records
+from clipline.command import BenchError, environment, kit_cells, log_failure
+
+ROOT = pathlib.Path.cwd()
+TOP = ROOT / "netlist/adc.spice"
+LOGIC = ROOT / "netlist/adc_gates.spice"
+FRAGMENTS = ROOT / "benches"
+
+TCLK_S = 35.714e-9
+RELEASE_S = 150e-9
+CONVERTED_S = 45 * TCLK_S + 12e-9  # the edge that ends the first conversion, and a margin
+POWERDOWN_S = 0.5e-6
+
+BITS_SAVED = " ".join(f"v(d{bit})" for bit in range(BITS - 1, -1, -1))
+CODE_SAVED = " ".join(f"v(code{bit})" for bit in range(BITS - 1, -1, -1))
+
+# name: (half, stop, PD release, nodes), in the order started; the logic's
+# converting run replays the comparator of the analog one, so waits for it
+RUNS = {
+    "analog_converting": ("analog", CONVERTED_S, RELEASE_S, f"v(clk) v(ready) v(pd) v(xadc.q) {BITS_SAVED}"),
+    "analog_powerdown": ("analog", POWERDOWN_S, 1.0, "v(pd)"),
+    "logic_powerdown": ("logic", POWERDOWN_S, 1.0, "v(pd)"),
+    "logic_converting": ("logic", CONVERTED_S, RELEASE_S, f"v(clk) v(ready) v(pd) {CODE_SAVED}"),
+}
+NEEDS = {"logic_converting": "analog_converting"}
+COLUMNS = {
+    "logic_converting": power.LOGIC_CONVERTING,
+    "analog_converting": power.ANALOG_CONVERTING,
+    "analog_powerdown": power.ANALOG_POWERDOWN,
+    "logic_powerdown": power.LOGIC_POWERDOWN,
+}
+
+
+# ----------------------------------------------------------------------------
+# Converter top for the command's own decks
+# ----------------------------------------------------------------------------
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inlined(path, given, folder):
+    """The file with its includes written out, less those that only define cells that signoff gives."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if not match:
+            lines.append(line)
+            continue
+        other = (path.parent / match[1]).resolve()
+        if not other.is_file():
+            raise BenchError(f"{path} includes {match[1]}, which is missing")
+        defined = subcircuits(other.read_text())
+        if defined and defined <= given:
+            continue
+        lines.append(inlined(other, given, folder))
+    text = "\n".join(lines)
+
+    # ngspice lowers the case of a sim_args path, so the model file is linked into the run folder.
+    def link(match):
+        target = pathlib.Path(match[1].replace("$ROOT", str(ROOT)))
+        if not target.is_file():
+            raise BenchError(f"{target} is missing: run 'make rtl'")
+        place = folder / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'sim_args=["./{place.name}"]'
+
+    return re.sub(r'sim_args=\["([^"]+)"\]', link, text)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def comparator(name, folder, vdd):
+    """The source of q_s: the analog run's comparator for the converting run, low in power-down."""
+    if name == "logic_powerdown":
+        return "vq q_s 0 0"
+    table = records.read_table(folder / "analog_converting.txt", COLUMNS["analog_converting"])
+    points = " ".join(f"{when:.6e} {volts:.6g}" for when, volts in power.replay(table, vdd))
+    return f"vq q_s 0 pwl({points})"
+
+
+def deck(name, folder, header, netlist, vdd):
+    half, stop, release, nodes = RUNS[name]
+    branches = {"vdd_branch": "i(vdd)", "vref_branch": "i(vrefs)"} if half == "analog" else {"vdd_branch": "i(vdd)"}
+    body = [f"power {name} at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{netlist}"']
+    if half == "analog":
+        body += [f'.include "{folder / "analog_top.spice"}"']
+    else:
+        body += [f'.include "{kit_cells()}"', f'.include "{LOGIC}"', comparator(name, folder, vdd)]
+    # KLU: the logic runs take a quarter less time than with Sparse 1.3, with the same current.
+    body += [
+        f".param release={release:.6g}",
+        f'.include "{FRAGMENTS / "power_drive.spice"}"',
+        f'.include "{FRAGMENTS / f"power_{half}.spice"}"',
+        ".option klu",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(branches.values())} {nodes}",
+        f"tran 1n {stop:.6g}",
+        *(f"let {column} = {vector}" for column, vector in branches.items()),
+        f"wrdata {name}.txt {' '.join(branches)} {nodes}",
+        ".endc",
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_all(folder, start, jobs):
+    """Run every deck, at most jobs at once; start(name) writes a deck. Returns {name: (CPU seconds, exit code)}."""
+    waiting, running, spent, failed = list(RUNS), {}, {}, None
+    while running or waiting and not failed:
+        ready = [name for name in waiting if NEEDS.get(name, name) in (*spent, name)]
+        while ready and not failed and len(running) < jobs:
+            name = ready.pop(0)
+            waiting.remove(name)
+            try:
+                path = start(name)
+            except (BenchError, RecordError, OSError) as error:
+                failed = error
+                break
+            log = open(folder / f"{name}.log", "w")
+            child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running[child.pid] = (name, log)
+        if not running:
+            break
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, log = running.pop(pid)
+        log.close()
+        spent[name] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
+        if spent[name][1] != 0 and name in NEEDS.values():
+            failed = BenchError(f"ngspice exited with {spent[name][1]} in the run {name}; see {folder / name}.log")
+    if failed:
+        raise failed
+    return spent
+
+
+def check(folder, name, exit_code):
+    failure = log_failure((folder / f"{name}.log").read_text(errors="replace"), exit_code)
+    if failure:
+        raise BenchError(f"{failure} in the run {name}; see {folder / name}.log")
+    return records.read_table(folder / f"{name}.txt", COLUMNS[name])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--jobs", type=int, default=2)
+    jobs = parser.parse_args(argv).jobs
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
+        given = subcircuits(pathlib.Path(netlist).read_text())
+        (folder / "analog_top.spice").write_text(inlined(TOP, given, folder) + "\n")
+        started = time.monotonic()
+        spent = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs)
+        for name, (seconds, _) in spent.items():
+            print(f"run {name}: {seconds:.0f} s of CPU")
+        print(f"all runs: {time.monotonic() - started:.0f} s of wall time")
+        if missing := [name for name in RUNS if name not in spent]:
+            raise BenchError(f"the runs {', '.join(missing)} did not run")
+        tables = {name: check(folder, name, spent[name][1]) for name in RUNS}
+        found = power.figures(tables["analog_powerdown"], tables["logic_powerdown"],
+                              tables["analog_converting"], tables["logic_converting"], vdd)
+    except (BenchError, RecordError, OSError) as error:
+        print(f"power bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -131,33 +131,43 @@ count, and the first START may come 1 us after release.
 ## 4 Use
 
 The project needs IHP SG13G2 under `$PDK_ROOT`, ngspice 45, Icarus Verilog,
-Yosys, Python 3 with NumPy and pytest, and the `signoff` command, which is
-the project's sign-off tool. A run of `signoff run` ends in one verdict line,
-and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`.
+Yosys, Magic, Netgen, KLayout, Python 3 and the `signoff` command. `signoff`
+is the project's sign-off tool: a run of `signoff run` ends in one verdict
+line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`. The Python packages
+(NumPy, pytest, gdstk and KLayout's module) are listed in requirements.txt;
+`make` installs them for the python3 that it runs, so the two commands
+below need nothing else.
 
 The main job converts the eight DC levels at the typical corner and prints
 their codes:
 
     make levels
 
-The tests (measurements, logic sequence) run with:
+It ends with status 0 when the converter converts, and names the rows it
+cannot judge yet (model_agreement, until the real-number model exists).
+
+The tests (measurements, logic sequence, layout script) run with:
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does, and `make aperture`
-runs the converter at ss_cold on a full-scale sine sampled at its zero
-crossing, outside CI.
+`make layout` draws the DAC array into build/layout/dac_array.gds,
+`make signoff` runs the whole sign-off of the converter, and `make
+aperture` runs the converter at ss_cold on a full-scale sine sampled at its
+zero crossing, outside CI. `.ci/run` builds everything, runs the tests and
+signs off both configurations, signoff/adc.toml and signoff/dac_array.toml,
+side by side.
 
 ## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) and adc_gates.spice (logic on the kit's cells) are the tops over adc_core.spice |
+| netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the synthesised logic for the benches that run it on the kit's cells |
+| layout/ | dac_array.py, the gdstk script that draws one DAC side; dac_array_png.py, the picture doc/dac_array.png |
 | rtl/ | sar_logic.sv, its clock gate and the d_cosim wrapper |
-| benches/ | ngspice decks, one a bench |
-| clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, and the benches' post-scripts |
-| flow/ | synthesis of the logic onto the kit's cells for the power bench |
-| signoff/ | adc.toml, the locked limits and the pending list |
-| doc/ | design review table, design notes, bench times |
-| tests/ | pytest, the logic sequence test, planted faults |
+| benches/ | ngspice decks, one a bench; power.py and logic_delay.py are the command benches that write and run their own decks |
+| clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, held-sample droop, supply current, logic delay, the array's DNL, and the benches' post-scripts |
+| flow/ | synthesis of the logic onto the kit's cells |
+| signoff/ | adc.toml, dac_array.toml, the locked limits and the pending list |
+| doc/ | design review table, design notes, bench times, the drawn array |
+| tests/ | pytest, the logic sequence test, test inputs (cases/) and planted faults |
