@@ -28,15 +28,23 @@ POWERDOWN_S = 0.5e-6
 BITS_SAVED = " ".join(f"v(d{bit})" for bit in range(BITS - 1, -1, -1))
 CODE_SAVED = " ".join(f"v(code{bit})" for bit in range(BITS - 1, -1, -1))
 
-# name: (half, stop, PD release, nodes), in the order started; the logic's
-# converting run replays the comparator of the analog one, so waits for it
+# name: (half, stop, PD release, nodes), in the order started
 RUNS = {
     "analog_converting": ("analog", CONVERTED_S, RELEASE_S, f"v(clk) v(ready) v(pd) v(xadc.q) {BITS_SAVED}"),
+    "logic_converting": ("logic", CONVERTED_S, RELEASE_S, f"v(clk) v(ready) v(pd) {CODE_SAVED}"),
     "analog_powerdown": ("analog", POWERDOWN_S, 1.0, "v(pd)"),
     "logic_powerdown": ("logic", POWERDOWN_S, 1.0, "v(pd)"),
-    "logic_converting": ("logic", CONVERTED_S, RELEASE_S, f"v(clk) v(ready) v(pd) {CODE_SAVED}"),
 }
-NEEDS = {"logic_converting": "analog_converting"}
+
+# The logic's converting run replays the comparator of the analog one. It
+# starts at once with q low, pauses before the first START is taken, waits
+# for the analog run's record and resumes with its comparator.
+PAUSE_S = 1.0e-6
+REPLAYED = "analog_converting"
+WAIT = """until test -e comparator.ready || test -e comparator.failed
+do sleep 1
+done
+"""
 COLUMNS = {
     "logic_converting": power.LOGIC_CONVERTING,
     "analog_converting": power.ANALOG_CONVERTING,
@@ -85,13 +93,18 @@ def inlined(path, given, folder):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def comparator(name, folder, vdd):
-    """The source of q_s: the analog run's comparator for the converting run, low in power-down."""
-    if name == "logic_powerdown":
-        return "vq q_s 0 0"
-    table = records.read_table(folder / "analog_converting.txt", COLUMNS["analog_converting"])
-    points = " ".join(f"{when:.6e} {volts:.6g}" for when, volts in power.replay(table, vdd))
-    return f"vq q_s 0 pwl({points})"
+def comparator(folder, vdd):
+    """Write comparator.sp, the script that puts the analog run's comparator on q_s, and mark it ready."""
+    table = records.read_table(folder / f"{REPLAYED}.txt", COLUMNS[REPLAYED])
+    points = power.replay(table, vdd)
+    if points[0][1] != 0.0:
+        raise BenchError("the comparator's q starts high, so the logic's run began with another input")
+    moved = [when for when, _ in points[1:] if when < PAUSE_S]
+    if moved:
+        raise BenchError(f"the comparator moved at {moved[0] * 1e9:.1f} ns, before the logic's run pauses")
+    values = " ".join(f"{when:.6e} {volts:.6g}" for when, volts in points)
+    (folder / "comparator.sp").write_text(f"*ng_script\n.control\nalter @vq[pwl] = [ {values} ]\n.endc\n")
+    (folder / "comparator.ready").touch()
 
 
 def deck(name, folder, header, netlist, vdd):
@@ -101,7 +114,12 @@ def deck(name, folder, header, netlist, vdd):
     if half == "analog":
         body += [f'.include "{folder / "analog_top.spice"}"']
     else:
-        body += [f'.include "{kit_cells()}"', f'.include "{LOGIC}"', comparator(name, folder, vdd)]
+        source = f"pwl(0 0 {stop:.6g} 0)" if name == "logic_converting" else "0"
+        body += [f'.include "{kit_cells()}"', f'.include "{LOGIC}"', f"vq q_s 0 {source}"]
+    run = [f"tran 1n {stop:.6g}"]
+    if name == "logic_converting":
+        (folder / "wait.sh").write_text(WAIT)
+        run = [f"stop when time = {PAUSE_S:.6g}", *run, "shell sh wait.sh", "source comparator.sp", "resume"]
     # KLU: the logic runs take a quarter less time than with Sparse 1.3, with the same current.
     body += [
         f".param release={release:.6g}",
@@ -112,7 +130,7 @@ def deck(name, folder, header, netlist, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(branches.values())} {nodes}",
-        f"tran 1n {stop:.6g}",
+        *run,
         *(f"let {column} = {vector}" for column, vector in branches.items()),
         f"wrdata {name}.txt {' '.join(branches)} {nodes}",
         ".endc",
@@ -126,34 +144,38 @@ def deck(name, folder, header, netlist, vdd):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_all(folder, start, jobs):
+def run_all(folder, start, jobs, vdd):
     """Run every deck, at most jobs at once; start(name) writes a deck. Returns {name: (CPU seconds, exit code)}."""
-    waiting, running, spent, failed = list(RUNS), {}, {}, None
-    while running or waiting and not failed:
-        ready = [name for name in waiting if NEEDS.get(name, name) in (*spent, name)]
-        while ready and not failed and len(running) < jobs:
-            name = ready.pop(0)
-            waiting.remove(name)
-            try:
+    waiting, running, spent = list(RUNS), {}, {}
+    for marker in ("comparator.ready", "comparator.failed"):
+        (folder / marker).unlink(missing_ok=True)
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                name = waiting.pop(0)
                 path = start(name)
-            except (BenchError, RecordError, OSError) as error:
-                failed = error
-                break
-            log = open(folder / f"{name}.log", "w")
-            child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            running[child.pid] = (name, log)
-        if not running:
-            break
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, log = running.pop(pid)
-        log.close()
-        spent[name] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
-        if spent[name][1] != 0 and name in NEEDS.values():
-            failed = BenchError(f"ngspice exited with {spent[name][1]} in the run {name}; see {folder / name}.log")
-    if failed:
-        raise failed
+                log = open(folder / f"{name}.log", "w")
+                child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                running[child.pid] = (name, log, child)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            name, log, _ = running.pop(pid)
+            log.close()
+            spent[name] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
+            if name == REPLAYED:
+                failure = log_failure((folder / f"{name}.log").read_text(errors="replace"), spent[name][1])
+                if failure:
+                    raise BenchError(f"{failure} in the run {name}; see {folder / name}.log")
+                comparator(folder, vdd)
+    except BaseException:
+        # the logic's run must not wait for a record that will never come
+        (folder / "comparator.failed").touch()
+        for _, log, child in running.values():
+            child.kill()
+            child.wait()
+            log.close()
+        raise
     return spent
 
 
@@ -175,7 +197,7 @@ def main(argv):
         given = subcircuits(pathlib.Path(netlist).read_text())
         (folder / "analog_top.spice").write_text(inlined(TOP, given, folder) + "\n")
         started = time.monotonic()
-        spent = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs)
+        spent = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs, vdd)
         for name, (seconds, _) in spent.items():
             print(f"run {name}: {seconds:.0f} s of CPU")
         print(f"all runs: {time.monotonic() - started:.0f} s of wall time")

@@ -276,6 +276,14 @@ from 0.3 to 0.5 us) and a converting record that ends after the first
 conversion. The logic's converting record replays the comparator output of
 the converter's record, so it takes the same decisions; the bench fails if
 the two records convert from different clock edges or to different codes.
+At first the logic's converting record started only once the converter's
+record had ended, and in the clean-clone CI run of the commit "Split the
+power bench into side-by-side analog and logic runs" the bench took 1141 s
+(141 s of converter, then 997 s of logic), against its 20-minute limit.
+Both converting records now start together. The logic's record pauses at
+1 us, before the first START is taken, waits for the converter's record,
+and resumes with the comparator's output in place of its low q (ngspice's
+stop, alter and resume).
 The macro's current is the sum of the converter's VDD and VREF current and
 the logic's VDD current. At tt (development run of the power bench, adc
 configuration, extracted array) it read 135.96 uA converting (56.97 uA

@@ -1,23 +1,28 @@
 .. ----------------------------------------------------------------------------
-.. timing.rst  run time of each bench (review finding R8)
+.. timing.rst  run time of each bench
 .. ----------------------------------------------------------------------------
 
 ==============
 Bench run time
 ==============
 
-Review finding R8 asks for the CPU time of each bench. The times below are
-wall-clock times of one run of ``.ci/run`` on a clean clone of the project
-(commit "Give the power bench room for shared cores", 2026-12-24), taken
-from each run folder under ``build/signoff/adc/spec`` as the time from the
-deck's creation to the last write of its log. Every ngspice run uses one
-thread, and ``signoff run`` ran up to eight at once on the machine's eight
-logical processors, so a time below is close to that run's CPU time but
-includes some slowing from the other runs sharing the cores.
+1. Clean-clone CI run
+=====================
+
+The times below come from one run of ``.ci/run`` on a clean clone of the
+commit "Split the power bench into side-by-side analog and logic runs"
+(2026-12-25) on this machine's eight cores. Each is the time from the
+creation of the run's deck (or command) to the last file that the run
+wrote, taken from its folder under ``build/signoff/adc/spec``. Every ngspice
+run uses one thread, and ``signoff run`` ran seven jobs of signoff/adc.toml
+beside one of signoff/dac_array.toml, so a time below is close to that
+run's CPU time but includes the slowing from the other runs sharing the
+cores. The power bench prints the CPU time of each of its four ngspice
+runs, two of which run at once.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 12 12 44
+   :widths: 18 10 10 10 52
 
    * - Bench
      - tt (s)
@@ -25,53 +30,115 @@ includes some slowing from the other runs sharing the cores.
      - ff_hot (s)
      - What it simulates
    * - levels
-     - 1020
-     - 1071
-     - 979
-     - whole converter, logic through d_cosim, 5.1 us
+     - 675
+     - 771
+     - 659
+     - whole converter, logic through d_cosim, extracted array, 5.1 us
    * - wake
-     - 856
-     - 875
-     - 727
-     - whole converter, logic through d_cosim, 5.65 us
+     - 567
+     - 573
+     - 517
+     - whole converter, logic through d_cosim, extracted array, 5.65 us
    * - power
-     - 3051
+     - 1141
      - not run
      - not run
-     - whole converter with the synthesised logic on the kit's cells,
-       2.5 us; its rows hold at tt only
+     - four runs, two at a time: converter with d_cosim (141 s of CPU
+       converting, 21 s in power-down) and logic alone on the kit's cells
+       (997 s converting, 109 s in power-down), 1268 s of CPU in all; its
+       rows hold at tt only
+   * - logic_delay
+     - 183
+     - 179
+     - 179
+     - synthesised logic alone on the kit's cells, 0.26 us
    * - sampling
-     - 348
-     - 403
-     - 361
-     - both sampling switches and arrays, 64 held samples
+     - 229
+     - 240
+     - 210
+     - both sampling switches and arrays, Vcm buffer, 64 held samples
+   * - droop
+     - 200
+     - 202
+     - 195
+     - front end, drivers and arrays, seven DC conversions
+   * - idle
+     - not run
+     - not run
+     - 130
+     - front end, drivers and arrays, 100 us idle and two samples
    * - comparator
-     - 27
-     - 24
-     - 29
+     - 15
+     - 15
+     - 15
      - comparator alone: .noise and the hold transient
+   * - startup
+     - 4
+     - 4
+     - 3
+     - bias with 1 us and 1 ms supply ramps
    * - vcm_loop
      - 1
      - 1
      - 1
      - Vcm buffer loop, AC at two loads
-   * - startup
-     - 9
-     - 9
-     - 8
-     - bias with 1 us and 1 ms supply ramps
    * - fault vcm_miller_to_ground
-     - 4 (three corners together)
+     - 2 (three corners together)
      -
      -
      - vcm_loop bench on the patched Vcm buffer
 
-The whole ``signoff run signoff/adc.toml`` took 3419 s, and the whole
-``.ci/run`` 3421 s. The power bench sets its length: it started about six
-minutes into the run and ran alone after the others had ended. The aperture
-bench is not run by ``signoff run``, since no row uses it; ``make aperture``
-runs it at ss_cold.
+The CPU time of signoff/adc.toml sums to about 7040 s, 117 minutes, with
+the power bench counted by its four runs. The whole of signoff/dac_array.toml
+(extraction, DRC, LVS, the array bench at three corners and 20 seeds, and
+the layout fault) took 31 s on one job. The build and the tests took about
+a minute before the sign-off. ``signoff run signoff/adc.toml`` took 1385 s,
+and the whole ``.ci/run`` 1393 s, 23.2 minutes.
 
-The synthesised logic is the slow part of the power bench: about 300 of the
-kit's cells (design notes, section 4.2). The bench's limit is 110 minutes,
-which leaves room for the cores to be shared.
+The power bench is the longest run at 1141 s, within its 20-minute limit:
+its logic record cannot start before the converter's record has given the
+comparator's decisions, and the logic's converting record alone took 997 s
+of the 1141 s. The other benches run beside it and end before it.
+
+2. Budget for the next issue
+============================
+
+The next issue adds the real-number model, the linearity bench, the logic
+bench with its reset test, the flow and two planted faults. The estimates
+below take the block runs of the model as short decks of the kind above
+(a front-end transient of five DC inputs as in the droop bench, a
+settling transient of drivers, array and Vcm buffer, the comparator's
+.noise and an AC run of the array) and the model in Icarus at about
+20 s for 65,536 conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Item
+     - CPU (min)
+     - Basis
+   * - model bench
+     - 11
+     - block runs of about 3.5 minutes at each corner, then 4096 samples
+   * - linearity bench
+     - 27
+     - the same block runs at each corner, then 20 seeds at each of three
+       corners, each an AC run of the array and a slow ramp of 65,536
+       conversions
+   * - model agreement in levels
+     - 11
+     - the block runs beside the converter's transient at each corner
+   * - logic bench and reset test
+     - 1
+     - Icarus
+   * - flow
+     - 5
+     - the stock OpenROAD flow on about 300 cells
+   * - model and logic faults
+     - 5
+     - the model bench at one corner and the logic bench
+
+That is about 60 CPU minutes, which with the 119 minutes of this run gives
+about 179 minutes, under the 200 minutes at which a 2-core machine would
+still finish inside CI's 120-minute limit.

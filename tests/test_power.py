@@ -136,3 +136,46 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time vdd_branch v(pd)\n0 -1e-7 1.2\n1e-9 -1e-7 1.2\n")
     with pytest.raises(RecordError):
         records.read_table(path, power.ANALOG_POWERDOWN)
+
+
+# ----------------------------------------------------------------------------
+# Comparator replay of the bench's command
+# ----------------------------------------------------------------------------
+def bench():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches/power.py"
+    spec = importlib.util.spec_from_file_location("power_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_record(folder, edges):
+    """An analog converting record whose q rises and falls at the given times."""
+    times = [index * 1e-9 for index in range(1601)]
+    columns = power.ANALOG_CONVERTING
+    level = [VDD if sum(when >= edge for edge in edges) % 2 else 0.0 for when in times]
+    lines = [" ".join(["time", *columns])]
+    for index, when in enumerate(times):
+        values = [level[index] if column == "xadc.q" else 0.0 for column in columns]
+        lines.append(" ".join(f"{value:.6e}" for value in [when, *values]))
+    (folder / "analog_converting.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_replay_script_holds_the_comparator(tmp_path):
+    module = bench()
+    write_record(tmp_path, [1.2005e-6, 1.2505e-6])
+    module.comparator(tmp_path, VDD)
+    script = (tmp_path / "comparator.sp").read_text().splitlines()
+    assert script[0] == "*ng_script"
+    assert script[2].startswith("alter @vq[pwl] = [ 0.000000e+00 0 ")
+    assert (tmp_path / "comparator.ready").exists()
+
+
+def test_comparator_moving_before_the_pause_fails(tmp_path):
+    module = bench()
+    write_record(tmp_path, [0.5005e-6])
+    with pytest.raises(module.BenchError):
+        module.comparator(tmp_path, VDD)
+    assert not (tmp_path / "comparator.ready").exists()

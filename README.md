@@ -25,29 +25,29 @@ major-carry transition of plain merged capacitor switching never occurs.
 
 ## 1 Results
 
-The table lists every row of the specification with the figure reached so
-far, the corner and the run that made it. Schematic means the transistor
-netlists of netlist/ with estimated wire loads; no block is drawn yet. Rows
-not yet met, and parts not yet built, stand in `signoff/pending`.
-
-Every figure below comes from one run of `signoff run signoff/adc.toml`
-inside `.ci/run` on a clean clone, on 2026-12-24, of the commit "Give the
-power bench room for shared cores". Values are given at tt / ss_cold /
-ff_hot; the power rows hold at tt alone. "Schematic" means the transistor
-netlists of netlist/ with estimated wire loads, the logic through d_cosim
-(the power bench: the logic synthesised onto the kit's cells).
+Every figure below comes from one run of `.ci/run` on a clean clone of the
+commit "Split the power bench into side-by-side analog and logic runs"
+(2026-12-25), which ran `signoff run` on signoff/adc.toml and
+signoff/dac_array.toml. Values are given at tt / ss_cold / ff_hot; the
+power rows hold at tt alone. "Extracted DAC" means that both DAC arrays are
+the drawn array of layout/dac_array.py as extracted by Magic (capacitance
+only) and every other block is the transistor netlist of netlist/ with
+estimated wire loads, the logic running through d_cosim with the slow
+corner's delay (the power bench: the logic synthesised onto the kit's
+cells). "Schematic" means the netlists alone. Rows not yet met, and parts
+not yet built, stand in `signoff/pending`.
 
 | Row | Limit | tt / ss_cold / ff_hot | Bench | From | Status |
 |---|---|---|---|---|---|
-| dc_levels_typical, dc_levels | at most 2 LSB | 0.57 / 0.43 / 1.43 LSB | levels | schematic | met |
-| gain_error_typical, gain_error | at most 2 % FS | 0.59 / 0.80 / 0.48 % | levels | schematic | met |
+| dc_levels_typical, dc_levels | at most 2 LSB | 0.43 / 0.43 / 0.86 LSB | levels | extracted DAC | met |
+| gain_error_typical, gain_error | at most 2 % FS | 1.67 / 1.67 / 1.89 % | levels | extracted DAC | met |
 | model_agreement | at most 1 LSB | not built | levels, model | - | pending |
-| sampled_sfdr | at least 68 dB | 91.8 / 93.4 / 81.0 dB | sampling | schematic | met |
+| sampled_sfdr | at least 68 dB | 90.5 / 81.6 / 92.2 dB | sampling | extracted DAC | met |
 | sndr, sndr_stretch | at least 56 dB (59 dB stretch) | not built | model | - | pending |
 | inl, inl_stretch, dnl | at most 1 LSB (0.5 stretch), 0.5 LSB | not built | linearity | - | pending |
-| wake | at most 1 LSB | 0 / 0 / 0 LSB | wake | schematic | met |
-| converting_current | at most 400 uA | 132.0 uA at tt | power | schematic | met |
-| powerdown_current | at most 1 uA | 0.455 uA at tt | power | schematic | met |
+| wake | at most 1 LSB | 0 / 0 / 0 LSB | wake | extracted DAC | met |
+| converting_current | at most 400 uA | 136.7 uA at tt | power | extracted DAC | met |
+| powerdown_current | at most 1 uA | 0.457 uA at tt | power | extracted DAC | met |
 | comparator_noise | at most 600 uV rms | 275 / 145 / 405 uV rms (estimate from .noise) | comparator | schematic | met |
 | vcm_phase_margin | at least 45 deg | 76.7 / 76.1 / 77.2 deg | vcm_loop | schematic | met |
 | startup_fast_ramp | 0.95 to 1.05 | 1.000 / 1.000 / 1.000 | startup | schematic | met |
@@ -55,43 +55,64 @@ netlists of netlist/ with estimated wire loads, the logic through d_cosim
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic | - | pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not built | flow | - | pending |
 
-The project's own rows, from the design review:
+The power bench's converting current is 57.0 uA of analog supply, 13.1 uA
+of reference and 66.6 uA of logic, and its power-down current 0.038 uA,
+0.019 uA and 0.399 uA of the same.
 
-| Row | Limit | tt / ss_cold / ff_hot | Bench |
+The project's own rows, from the design review, in the same run:
+
+| Row | Limit | tt / ss_cold / ff_hot | Bench | From |
+|---|---|---|---|---|
+| switch_stress (R9) | at most 1.5 V | 1.34 / 1.34 / 1.41 V | sampling | extracted DAC |
+| top_plate_excursion (R5) | at most 0.1 V | 0.030 / 0.024 / 0.036 V | wake | extracted DAC |
+| comparator_hold (R1) | 0 | 0 / 0 / 0 | comparator | schematic |
+| comparator_decision | at most 8 ns | 1.03 / 7.57 / 0.54 ns | comparator | schematic |
+| logic_delay (R16) | at most 3.5 ns | 1.95 / 3.15 / 1.35 ns | logic_delay | kit's cells |
+| droop (R12) | at most 0.5 LSB | 0.010 / 0.003 / 0.218 LSB | droop | extracted DAC |
+| long_idle (R13) | at most 0.25 LSB | 0.006 LSB at ff_hot | idle | extracted DAC |
+
+The drawn array (signoff/dac_array.toml, same run) has zero DRC errors in
+the kit's KLayout deck and matches netlist/dac_array.spice in LVS. Its own
+rows, from the group capacitances of the extracted array:
+
+| Row | Limit | Value | Corner |
 |---|---|---|---|
-| switch_stress (R9) | at most 1.5 V | 1.30 / 1.33 / 1.40 V | sampling |
-| top_plate_excursion (R5) | at most 0.1 V | 0.077 / 0.027 / 0.042 V | wake |
-| comparator_hold (R1) | 0 | 0 / 0 / 0 | comparator |
-| comparator_decision | at most 8 ns | 1.03 / 7.57 / 0.54 ns | comparator |
+| layout_dnl | at most 0.1 LSB | 0.012 / 0.011 / 0.013 LSB | tt / ss_cold / ff_hot |
+| mismatch_dnl | at most 0.5 LSB | 0.246 LSB, worst of 20 seeds | tt |
 
-The planted fault vcm_miller_to_ground (tests/faults: the Vcm buffer's
-Miller capacitor tied to ground) is caught: on the patched buffer the
-vcm_loop bench of the same run reads 33.5 to 38.8 deg of phase margin over
-the three corners, below the 45 deg limit.
+The array is 3.49 pF at tt, with 44.4 fF of top-plate parasitic (1.27 %)
+on 19,656 um2.
 
-The verdict of that run was `SIGNOFF OPEN`: the rows marked pending above
-stand in `signoff/pending`; the whole `.ci/run` took 57 minutes
-(doc/timing.rst).
+Two planted faults are caught in that run. On vcm_miller_to_ground (the
+Vcm buffer's Miller capacitor tied to ground) the vcm_loop bench reads
+33.5 to 38.8 deg of phase margin over the three corners, below the 45 deg
+limit. On dac_b7_unit_on_b6 (one b7 unit's bottom plate strapped to the b6
+bus in the layout script) LVS finds 508 um2 of b7 and 260 um2 of b6 against
+512 and 256 in the schematic.
+
+The verdicts were `SIGNOFF OPEN` for signoff/adc.toml, whose open rows all
+stand in `signoff/pending`, and `SIGNOFF PASS` for signoff/dac_array.toml.
+The whole `.ci/run` took 1393 s (doc/timing.rst).
 
 The eight DC levels of the levels bench at tt are converted as follows.
-
-Run: the levels bench of the same CI run, tt, schematic. The input is
-differential, at 0.5 V common mode, through 200 Ohm a side.
+The input is differential, at 0.5 V common mode, through 200 Ohm a side
+(bench levels, tt, extracted DAC, same run).
 
 | Level | Input (V, differential) | Code |
 |---|---|---|
-| 0 | -0.9000 | 48 |
-| 1 | -0.6429 | 180 |
-| 2 | -0.3857 | 313 |
+| 0 | -0.9000 | 43 |
+| 1 | -0.6429 | 177 |
+| 2 | -0.3857 | 311 |
 | 3 | -0.1286 | 445 |
 | 4 | +0.1286 | 578 |
-| 5 | +0.3857 | 710 |
-| 6 | +0.6429 | 842 |
-| 7 | +0.9000 | 975 |
+| 5 | +0.3857 | 712 |
+| 6 | +0.6429 | 846 |
+| 7 | +0.9000 | 980 |
 
-The worst distance from the endpoint line is 0.57 LSB and the gain error
-0.59 % FS. At ss_cold the codes are 47, 180, 312, 445, 578, 711, 843, 976,
-and at ff_hot 49, 181, 313, 445, 578, 709, 842, 975 (same run).
+The worst distance from the endpoint line is 0.43 LSB and the gain error
+1.67 % FS. The codes at ss_cold are the same, and at ff_hot they are 42,
+177, 310, 445, 578, 713, 846 and 981. The gain error comes mostly from the
+top-plate parasitic of the drawn array (design notes, section 5.2).
 
 ## 2 Ports
 
