@@ -10,7 +10,7 @@ Bench run time
 =====================
 
 The times below come from one run of ``.ci/run`` on a clean clone of the
-commit "Split the power bench into side-by-side analog and logic runs"
+commit "Start the power bench's logic record beside the converter's"
 (2026-12-25) on this machine's eight cores. Each is the time from the
 creation of the run's deck (or command) to the last file that the run
 wrote, taken from its folder under ``build/signoff/adc/spec``. Every ngspice
@@ -30,46 +30,46 @@ runs, two of which run at once.
      - ff_hot (s)
      - What it simulates
    * - levels
-     - 675
-     - 771
-     - 659
+     - 711
+     - 790
+     - 745
      - whole converter, logic through d_cosim, extracted array, 5.1 us
    * - wake
-     - 567
-     - 573
-     - 517
+     - 614
+     - 643
+     - 576
      - whole converter, logic through d_cosim, extracted array, 5.65 us
    * - power
-     - 1141
+     - 1068
      - not run
      - not run
-     - four runs, two at a time: converter with d_cosim (141 s of CPU
+     - four runs, two at a time: converter with d_cosim (154 s of CPU
        converting, 21 s in power-down) and logic alone on the kit's cells
-       (997 s converting, 109 s in power-down), 1268 s of CPU in all; its
+       (1067 s converting, 116 s in power-down), 1358 s of CPU in all; its
        rows hold at tt only
    * - logic_delay
-     - 183
-     - 179
-     - 179
+     - 187
+     - 199
+     - 164
      - synthesised logic alone on the kit's cells, 0.26 us
    * - sampling
-     - 229
-     - 240
-     - 210
+     - 239
+     - 247
+     - 220
      - both sampling switches and arrays, Vcm buffer, 64 held samples
    * - droop
-     - 200
-     - 202
-     - 195
+     - 196
+     - 206
+     - 172
      - front end, drivers and arrays, seven DC conversions
    * - idle
      - not run
      - not run
-     - 130
+     - 118
      - front end, drivers and arrays, 100 us idle and two samples
    * - comparator
-     - 15
-     - 15
+     - 17
+     - 20
      - 15
      - comparator alone: .noise and the hold transient
    * - startup
@@ -80,7 +80,7 @@ runs, two of which run at once.
    * - vcm_loop
      - 1
      - 1
-     - 1
+     - under 1
      - Vcm buffer loop, AC at two loads
    * - fault vcm_miller_to_ground
      - 2 (three corners together)
@@ -88,17 +88,19 @@ runs, two of which run at once.
      -
      - vcm_loop bench on the patched Vcm buffer
 
-The CPU time of signoff/adc.toml sums to about 7040 s, 117 minutes, with
+The CPU time of signoff/adc.toml sums to about 7450 s, 124 minutes, with
 the power bench counted by its four runs. The whole of signoff/dac_array.toml
 (extraction, DRC, LVS, the array bench at three corners and 20 seeds, and
-the layout fault) took 31 s on one job. The build and the tests took about
-a minute before the sign-off. ``signoff run signoff/adc.toml`` took 1385 s,
-and the whole ``.ci/run`` 1393 s, 23.2 minutes.
+the layout fault) took 33 s on one job, and the build and the tests about
+8 s before the sign-off. ``signoff run signoff/adc.toml`` took 1319 s, and
+the whole ``.ci/run`` 1327 s, 22.1 minutes.
 
-The power bench is the longest run at 1141 s, within its 20-minute limit:
-its logic record cannot start before the converter's record has given the
-comparator's decisions, and the logic's converting record alone took 997 s
-of the 1141 s. The other benches run beside it and end before it.
+The power bench is the longest run at 1068 s, within its 20-minute limit.
+Its logic record, 1067 s of CPU, sets its length: the converter's record
+runs beside it and has ended long before the logic's record pauses for the
+comparator's decisions (design notes, section 4.2). In the clean-clone run
+before that change the logic's record waited for the converter's, and the
+bench took 1141 s.
 
 2. Budget for the next issue
 ============================
@@ -139,6 +141,6 @@ settling transient of drivers, array and Vcm buffer, the comparator's
      - 5
      - the model bench at one corner and the logic bench
 
-That is about 60 CPU minutes, which with the 119 minutes of this run gives
-about 179 minutes, under the 200 minutes at which a 2-core machine would
+That is about 60 CPU minutes, which with the 125 minutes of this run gives
+about 185 minutes, under the 200 minutes at which a 2-core machine would
 still finish inside CI's 120-minute limit.

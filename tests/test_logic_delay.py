@@ -49,16 +49,6 @@ def test_garbled_record_fails(tmp_path):
         records.read_table(path, logic_delay.COLUMNS)
 
 
-def bench():
-    import importlib.util
-    import pathlib
-    path = pathlib.Path(__file__).resolve().parents[1] / "benches/logic_delay.py"
-    spec = importlib.util.spec_from_file_location("logic_delay_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 KIT = ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n.ends\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
 
 
@@ -69,8 +59,8 @@ def registers_netlist(names):
     return "\n".join(lines)
 
 
-def test_cut_moves_every_register_input():
-    module = bench()
+def test_cut_moves_every_register_input(bench_script):
+    module = bench_script("logic_delay")
     text = module.cut(registers_netlist(module.REGISTERS), KIT)
     assert text.splitlines()[0].endswith("d_track_end d_compare_window")
     assert "x0 up_8 clk_n d_up_8 reset_n VDD VSS sg13g2_dfrbpq_1" in text
@@ -78,7 +68,7 @@ def test_cut_moves_every_register_input():
     assert "xi clk_n clk VDD VSS sg13g2_inv_1" in text
 
 
-def test_cut_without_a_register_fails():
-    module = bench()
+def test_cut_without_a_register_fails(bench_script):
+    module = bench_script("logic_delay")
     with pytest.raises(module.BenchError):
         module.cut(registers_netlist(module.REGISTERS[1:]), KIT)

@@ -141,16 +141,6 @@ def test_missing_column_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Comparator replay of the bench's command
 # ----------------------------------------------------------------------------
-def bench():
-    import importlib.util
-    import pathlib
-    path = pathlib.Path(__file__).resolve().parents[1] / "benches/power.py"
-    spec = importlib.util.spec_from_file_location("power_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def write_record(folder, edges):
     """An analog converting record whose q rises and falls at the given times."""
     times = [index * 1e-9 for index in range(1601)]
@@ -163,8 +153,8 @@ def write_record(folder, edges):
     (folder / "analog_converting.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_replay_script_holds_the_comparator(tmp_path):
-    module = bench()
+def test_replay_script_holds_the_comparator(tmp_path, bench_script):
+    module = bench_script("power")
     write_record(tmp_path, [1.2005e-6, 1.2505e-6])
     module.comparator(tmp_path, VDD)
     script = (tmp_path / "comparator.sp").read_text().splitlines()
@@ -173,8 +163,8 @@ def test_replay_script_holds_the_comparator(tmp_path):
     assert (tmp_path / "comparator.ready").exists()
 
 
-def test_comparator_moving_before_the_pause_fails(tmp_path):
-    module = bench()
+def test_comparator_moving_before_the_pause_fails(tmp_path, bench_script):
+    module = bench_script("power")
     write_record(tmp_path, [0.5005e-6])
     with pytest.raises(module.BenchError):
         module.comparator(tmp_path, VDD)
