@@ -41,7 +41,9 @@ RUNS = {
 # for the analog run's record and resumes with its comparator.
 PAUSE_S = 1.0e-6
 REPLAYED = "analog_converting"
-WAIT = """until test -e comparator.ready || test -e comparator.failed
+# The wait also ends when the bench's command has gone, killed by a
+# time-out, so that no loop outlives the bench.
+WAIT = """until test -e comparator.ready || test -e comparator.failed || ! kill -0 {command} 2> /dev/null
 do sleep 1
 done
 """
@@ -93,9 +95,8 @@ def inlined(path, given, folder):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def comparator(folder, vdd):
+def comparator(folder, table, vdd):
     """Write comparator.sp, the script that puts the analog run's comparator on q_s, and mark it ready."""
-    table = records.read_table(folder / f"{REPLAYED}.txt", COLUMNS[REPLAYED])
     points = power.replay(table, vdd)
     if points[0][1] != 0.0:
         raise BenchError("the comparator's q starts high, so the logic's run began with another input")
@@ -118,7 +119,7 @@ def deck(name, folder, header, netlist, vdd):
         body += [f'.include "{kit_cells()}"', f'.include "{LOGIC}"', f"vq q_s 0 {source}"]
     run = [f"tran 1n {stop:.6g}"]
     if name == "logic_converting":
-        (folder / "wait.sh").write_text(WAIT)
+        (folder / "wait.sh").write_text(WAIT.format(command=os.getpid()))
         run = [f"stop when time = {PAUSE_S:.6g}", *run, "shell sh wait.sh", "source comparator.sp", "resume"]
     # KLU: the logic runs take a quarter less time than with Sparse 1.3, with the same current.
     body += [
@@ -164,10 +165,7 @@ def run_all(folder, start, jobs, vdd):
             log.close()
             spent[name] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
             if name == REPLAYED:
-                failure = log_failure((folder / f"{name}.log").read_text(errors="replace"), spent[name][1])
-                if failure:
-                    raise BenchError(f"{failure} in the run {name}; see {folder / name}.log")
-                comparator(folder, vdd)
+                comparator(folder, check(folder, name, spent[name][1]), vdd)
     except BaseException:
         # the logic's run must not wait for a record that will never come
         (folder / "comparator.failed").touch()

@@ -52,18 +52,19 @@ def post_sampling():
     print(f"held_sndr_db = {spectrum.sndr_db(held, TONE_CYCLES):.3f}")
 
 
-def post_droop():
-    rows = held.read_readings(_folder() / "droop.txt", ["volts", "first", "last", "residue"], DROOP_INPUTS)
+def _held_change(bench, header, count, figure):
+    rows = held.read_readings(_folder() / f"{bench}.txt", header, count)
     worst_lsb, worst_input = held.worst_change(rows)
-    print(f"droop_lsb = {worst_lsb:.4f}")
-    print(f"droop_input_v = {worst_input:.4f}")
+    print(f"{figure} = {worst_lsb:.4f}")
+    print(f"{bench}_input_v = {worst_input:.4f}")
+
+
+def post_droop():
+    _held_change("droop", ["volts", "first", "last", "residue"], DROOP_INPUTS, "droop_lsb")
 
 
 def post_idle():
-    rows = held.read_readings(_folder() / "idle.txt", ["volts", "reference", "after", "residue"], IDLE_INPUTS)
-    worst_lsb, worst_input = held.worst_change(rows)
-    print(f"idle_error_lsb = {worst_lsb:.4f}")
-    print(f"idle_input_v = {worst_input:.4f}")
+    _held_change("idle", ["volts", "reference", "after", "residue"], IDLE_INPUTS, "idle_error_lsb")
 
 
 def post_wake():

@@ -151,12 +151,13 @@ def write_record(folder, edges):
         values = [level[index] if column == "xadc.q" else 0.0 for column in columns]
         lines.append(" ".join(f"{value:.6e}" for value in [when, *values]))
     (folder / "analog_converting.txt").write_text("\n".join(lines) + "\n")
+    (folder / "analog_converting.log").write_text("No. of Data Rows : 1601\n")
 
 
 def test_replay_script_holds_the_comparator(tmp_path, bench_script):
     module = bench_script("power")
     write_record(tmp_path, [1.2005e-6, 1.2505e-6])
-    module.comparator(tmp_path, VDD)
+    module.comparator(tmp_path, module.check(tmp_path, "analog_converting", 0), VDD)
     script = (tmp_path / "comparator.sp").read_text().splitlines()
     assert script[0] == "*ng_script"
     assert script[2].startswith("alter @vq[pwl] = [ 0.000000e+00 0 ")
@@ -166,6 +167,7 @@ def test_replay_script_holds_the_comparator(tmp_path, bench_script):
 def test_comparator_moving_before_the_pause_fails(tmp_path, bench_script):
     module = bench_script("power")
     write_record(tmp_path, [0.5005e-6])
+    table = module.check(tmp_path, "analog_converting", 0)
     with pytest.raises(module.BenchError):
-        module.comparator(tmp_path, VDD)
+        module.comparator(tmp_path, table, VDD)
     assert not (tmp_path / "comparator.ready").exists()
