@@ -10,8 +10,8 @@ Bench run time
 =====================
 
 The times below come from one run of ``.ci/run`` on a clean clone of the
-commit "Start the power bench's logic record beside the converter's"
-(2026-12-25) on this machine's eight cores. Each is the time from the
+commit "Move the circuit shared by the droop and idle decks into
+benches/front_end.spice" (2026-12-25) on this machine's eight cores. Each is the time from the
 creation of the run's deck (or command) to the last file that the run
 wrote, taken from its folder under ``build/signoff/adc/spec``. Every ngspice
 run uses one thread, and ``signoff run`` ran seven jobs of signoff/adc.toml
@@ -30,55 +30,55 @@ runs, two of which run at once.
      - ff_hot (s)
      - What it simulates
    * - levels
-     - 711
-     - 790
-     - 745
+     - 710
+     - 762
+     - 696
      - whole converter, logic through d_cosim, extracted array, 5.1 us
    * - wake
-     - 614
-     - 643
-     - 576
+     - 635
+     - 609
+     - 526
      - whole converter, logic through d_cosim, extracted array, 5.65 us
    * - power
-     - 1068
+     - 1033
      - not run
      - not run
-     - four runs, two at a time: converter with d_cosim (154 s of CPU
-       converting, 21 s in power-down) and logic alone on the kit's cells
-       (1067 s converting, 116 s in power-down), 1358 s of CPU in all; its
+     - four runs, two at a time: converter with d_cosim (136 s of CPU
+       converting, 23 s in power-down) and logic alone on the kit's cells
+       (1032 s converting, 113 s in power-down), 1304 s of CPU in all; its
        rows hold at tt only
    * - logic_delay
-     - 187
-     - 199
-     - 164
+     - 189
+     - 185
+     - 170
      - synthesised logic alone on the kit's cells, 0.26 us
    * - sampling
-     - 239
-     - 247
-     - 220
+     - 262
+     - 244
+     - 213
      - both sampling switches and arrays, Vcm buffer, 64 held samples
    * - droop
-     - 196
-     - 206
-     - 172
+     - 186
+     - 188
+     - 170
      - front end, drivers and arrays, seven DC conversions
    * - idle
      - not run
      - not run
-     - 118
+     - 110
      - front end, drivers and arrays, 100 us idle and two samples
    * - comparator
      - 17
-     - 20
-     - 15
+     - 16
+     - 17
      - comparator alone: .noise and the hold transient
    * - startup
+     - 6
      - 4
      - 4
-     - 3
      - bias with 1 us and 1 ms supply ramps
    * - vcm_loop
-     - 1
+     - under 1
      - 1
      - under 1
      - Vcm buffer loop, AC at two loads
@@ -88,15 +88,15 @@ runs, two of which run at once.
      -
      - vcm_loop bench on the patched Vcm buffer
 
-The CPU time of signoff/adc.toml sums to about 7450 s, 124 minutes, with
+The CPU time of signoff/adc.toml sums to about 7230 s, 121 minutes, with
 the power bench counted by its four runs. The whole of signoff/dac_array.toml
 (extraction, DRC, LVS, the array bench at three corners and 20 seeds, and
-the layout fault) took 33 s on one job, and the build and the tests about
-8 s before the sign-off. ``signoff run signoff/adc.toml`` took 1319 s, and
-the whole ``.ci/run`` 1327 s, 22.1 minutes.
+the layout fault) took 37 s on one job, and the build and the tests about
+9 s before the sign-off. ``signoff run signoff/adc.toml`` took 1299 s, and
+the whole ``.ci/run`` 1308 s, 21.8 minutes.
 
-The power bench is the longest run at 1068 s, within its 20-minute limit.
-Its logic record, 1067 s of CPU, sets its length: the converter's record
+The power bench is the longest run at 1033 s, within its 20-minute limit.
+Its logic record, 1032 s of CPU, sets its length: the converter's record
 runs beside it and has ended long before the logic's record pauses for the
 comparator's decisions (design notes, section 4.2). In the clean-clone run
 before that change the logic's record waited for the converter's, and the
@@ -141,6 +141,6 @@ settling transient of drivers, array and Vcm buffer, the comparator's
      - 5
      - the model bench at one corner and the logic bench
 
-That is about 60 CPU minutes, which with the 125 minutes of this run gives
-about 185 minutes, under the 200 minutes at which a 2-core machine would
+That is about 60 CPU minutes, which with the 122 minutes of this run gives
+about 182 minutes, under the 200 minutes at which a 2-core machine would
 still finish inside CI's 120-minute limit.

@@ -26,8 +26,8 @@ major-carry transition of plain merged capacitor switching never occurs.
 ## 1 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of the
-commit "Start the power bench's logic record beside the converter's"
-(2026-12-25), which ran `signoff run` on signoff/adc.toml and
+commit "Move the circuit shared by the droop and idle decks into
+benches/front_end.spice" (2026-12-25), which ran `signoff run` on signoff/adc.toml and
 signoff/dac_array.toml. Values are given at tt / ss_cold / ff_hot; the
 power rows hold at tt alone. "Extracted DAC" means that both DAC arrays are
 the drawn array of layout/dac_array.py as extracted by Magic (capacitance
@@ -92,7 +92,7 @@ bus in the layout script) LVS finds 508 um2 of b7 and 260 um2 of b6 against
 
 The verdicts were `SIGNOFF OPEN` for signoff/adc.toml, whose open rows all
 stand in `signoff/pending`, and `SIGNOFF PASS` for signoff/dac_array.toml.
-The whole `.ci/run` took 1327 s (doc/timing.rst).
+The whole `.ci/run` took 1308 s (doc/timing.rst).
 
 The eight DC levels of the levels bench at tt are converted as follows.
 The input is differential, at 0.5 V common mode, through 200 Ohm a side
@@ -186,7 +186,7 @@ side by side.
 | netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the synthesised logic for the benches that run it on the kit's cells |
 | layout/ | dac_array.py, the gdstk script that draws one DAC side; dac_array_png.py, the picture doc/dac_array.png |
 | rtl/ | sar_logic.sv, its clock gate and the d_cosim wrapper |
-| benches/ | ngspice decks, one a bench; power.py and logic_delay.py are the command benches that write and run their own decks |
+| benches/ | ngspice decks, one a bench, and the fragments that they include (front_end.spice, pin_loads.spice, the power and logic loads); power.py and logic_delay.py are the command benches that write and run their own decks |
 | clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, held-sample droop, supply current, logic delay, the array's DNL, and the benches' post-scripts |
 | flow/ | synthesis of the logic onto the kit's cells |
 | signoff/ | adc.toml, dac_array.toml, the locked limits and the pending list |
