@@ -9,8 +9,8 @@ import re
 import subprocess
 import sys
 
-from clipline import RecordError, logic_delay, records
-from clipline.command import ERROR, TRANSIENT_OP, BenchError, environment, kit_cells, log_failure
+from clipline import logic_delay, records
+from clipline.command import ERROR, TRANSIENT_OP, BenchError, environment, kit_cells, log_failure, report
 
 ROOT = pathlib.Path.cwd()
 LOGIC = ROOT / "netlist/adc_gates.spice"
@@ -57,31 +57,28 @@ def cut(text, kit_text):
     return "\n".join(lines) + "\n"
 
 
+def measure():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    cells = kit_cells()
+    (folder / "logic_cut.spice").write_text(cut(logic_netlist().read_text(), cells.read_text()))
+    title, *body = DECK.read_text().splitlines()
+    includes = [f'.include "{path}"' for path in (header, netlist, cells, folder / "logic_cut.spice")]
+    # The deck's own includes are relative to benches/.
+    body = [re.sub(r"(?i)^\.include\s+(\S+)$", lambda match: f'.include "{DECK.parent / match[1]}"', line) for line in body]
+    (folder / "logic_delay.sp").write_text("\n".join([title, *includes, *body]) + "\n")
+    with open(folder / "logic_delay.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "logic_delay.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    failure = log_failure((folder / "logic_delay.log").read_text(errors="replace"), done.returncode, ERROR + TRANSIENT_OP)
+    if failure:
+        raise BenchError(f"{failure}; see {folder}/logic_delay.log")
+    table = records.read_table(folder / "logic_delay.txt", logic_delay.COLUMNS)
+    return logic_delay.figures(table, vdd)
+
+
 def main():
-    try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        cells = kit_cells()
-        (folder / "logic_cut.spice").write_text(cut(logic_netlist().read_text(), cells.read_text()))
-        title, *body = DECK.read_text().splitlines()
-        includes = [f'.include "{path}"' for path in (header, netlist, cells, folder / "logic_cut.spice")]
-        # The deck's own includes are relative to benches/.
-        body = [re.sub(r"(?i)^\.include\s+(\S+)$", lambda match: f'.include "{DECK.parent / match[1]}"', line) for line in body]
-        (folder / "logic_delay.sp").write_text("\n".join([title, *includes, *body]) + "\n")
-        with open(folder / "logic_delay.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "logic_delay.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        failure = log_failure((folder / "logic_delay.log").read_text(errors="replace"), done.returncode, ERROR + TRANSIENT_OP)
-        if failure:
-            raise BenchError(f"{failure}; see {folder}/logic_delay.log")
-        table = records.read_table(folder / "logic_delay.txt", logic_delay.COLUMNS)
-        found = logic_delay.figures(table, vdd)
-    except (BenchError, RecordError, OSError) as error:
-        print(f"logic_delay bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("logic_delay", measure, ".4f")
 
 
 if __name__ == "__main__":

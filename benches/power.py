@@ -12,8 +12,8 @@ import subprocess
 import sys
 import time
 
-from clipline import BITS, RecordError, power, records
-from clipline.command import BenchError, environment, kit_cells, log_failure
+from clipline import BITS, power, records
+from clipline.command import BenchError, environment, kit_cells, log_failure, report
 
 ROOT = pathlib.Path.cwd()
 TOP = ROOT / "netlist/adc.spice"
@@ -146,8 +146,11 @@ def deck(name, folder, header, netlist, vdd):
 # Runs
 # ----------------------------------------------------------------------------
 def run_all(folder, start, jobs, vdd):
-    """Run every deck, at most jobs at once; start(name) writes a deck. Returns {name: (CPU seconds, exit code)}."""
-    waiting, running, spent = list(RUNS), {}, {}
+    """Run every deck, at most jobs at once; start(name) writes a deck.
+
+    Returns {name: (CPU seconds, exit code)} and {REPLAYED: its checked record}.
+    """
+    waiting, running, spent, replayed = list(RUNS), {}, {}, {}
     for marker in ("comparator.ready", "comparator.failed"):
         (folder / marker).unlink(missing_ok=True)
     try:
@@ -165,7 +168,8 @@ def run_all(folder, start, jobs, vdd):
             log.close()
             spent[name] = (usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status))
             if name == REPLAYED:
-                comparator(folder, check(folder, name, spent[name][1]), vdd)
+                replayed[name] = check(folder, name, spent[name][1])
+                comparator(folder, replayed[name], vdd)
     except BaseException:
         # the logic's run must not wait for a record that will never come
         (folder / "comparator.failed").touch()
@@ -174,7 +178,7 @@ def run_all(folder, start, jobs, vdd):
             child.wait()
             log.close()
         raise
-    return spent
+    return spent, replayed
 
 
 def check(folder, name, exit_code):
@@ -184,32 +188,29 @@ def check(folder, name, exit_code):
     return records.read_table(folder / f"{name}.txt", COLUMNS[name])
 
 
+def measure(jobs):
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    given = subcircuits(pathlib.Path(netlist).read_text())
+    (folder / "analog_top.spice").write_text(inlined(TOP, given, folder) + "\n")
+    started = time.monotonic()
+    spent, tables = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs, vdd)
+    for name, (seconds, _) in spent.items():
+        print(f"run {name}: {seconds:.0f} s of CPU")
+    print(f"all runs: {time.monotonic() - started:.0f} s of wall time")
+    if missing := [name for name in RUNS if name not in spent]:
+        raise BenchError(f"the runs {', '.join(missing)} did not run")
+    tables |= {name: check(folder, name, spent[name][1]) for name in RUNS if name not in tables}
+    return power.figures(tables["analog_powerdown"], tables["logic_powerdown"],
+                         tables["analog_converting"], tables["logic_converting"], vdd)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=2)
     jobs = parser.parse_args(argv).jobs
-    try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        given = subcircuits(pathlib.Path(netlist).read_text())
-        (folder / "analog_top.spice").write_text(inlined(TOP, given, folder) + "\n")
-        started = time.monotonic()
-        spent = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs, vdd)
-        for name, (seconds, _) in spent.items():
-            print(f"run {name}: {seconds:.0f} s of CPU")
-        print(f"all runs: {time.monotonic() - started:.0f} s of wall time")
-        if missing := [name for name in RUNS if name not in spent]:
-            raise BenchError(f"the runs {', '.join(missing)} did not run")
-        tables = {name: check(folder, name, spent[name][1]) for name in RUNS}
-        found = power.figures(tables["analog_powerdown"], tables["logic_powerdown"],
-                              tables["analog_converting"], tables["logic_converting"], vdd)
-    except (BenchError, RecordError, OSError) as error:
-        print(f"power bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("power", lambda: measure(jobs), ".6g")
 
 
 if __name__ == "__main__":

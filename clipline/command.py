@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
 # command.py  shared parts of the command benches' scripts
 # ----------------------------------------------------------------------------
-"""Environment, kit cells and log reading for benches/power.py and benches/logic_delay.py."""
+"""Environment, kit cells, log reading and the printed ending of benches/power.py and benches/logic_delay.py."""
 
 import os
 import pathlib
 import re
+import sys
+
+from . import RecordError
 
 # the kit's standard cells, for the benches that run the synthesised logic
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -43,3 +46,14 @@ def log_failure(log, exit_code, pattern=ERROR):
         return "ngspice printed '" + log[found.start():].split("\n", 1)[0].strip() + "'"
     return None
 
+
+def report(bench, measure, style):
+    """A command bench's ending: print each figure that measure() returns in the given format and return 0, or print why it has none and return 1."""
+    try:
+        found = measure()
+    except (BenchError, RecordError, OSError) as error:
+        print(f"{bench} bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:{style}}")
+    return 0

@@ -34,3 +34,16 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(command.BenchError):
         command.environment("SIGNOFF_DIR")
+
+
+def test_report_prints_figures(capsys):
+    assert command.report("demo", lambda: {"delay_ns": 1.25}, ".4f") == 0
+    assert capsys.readouterr().out == "delay_ns = 1.2500\n"
+
+
+def test_report_fails_on_bench_error(capsys):
+    def measure():
+        raise command.BenchError("ngspice exited with 1")
+    assert command.report("demo", measure, ".4f") == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "demo bench: ngspice exited with 1" in printed.err
