@@ -10,8 +10,8 @@ Bench run time
 =====================
 
 The times below come from one run of ``.ci/run`` on a clean clone of the
-commit "Move the circuit shared by the droop and idle decks into
-benches/front_end.spice" (2026-12-25) on this machine's eight cores. Each is the time from the
+commit "End the power and logic_delay benches through one report helper"
+(2026-12-25) on this machine's eight cores. Each is the time from the
 creation of the run's deck (or command) to the last file that the run
 wrote, taken from its folder under ``build/signoff/adc/spec``. Every ngspice
 run uses one thread, and ``signoff run`` ran seven jobs of signoff/adc.toml
@@ -30,56 +30,56 @@ runs, two of which run at once.
      - ff_hot (s)
      - What it simulates
    * - levels
-     - 710
-     - 762
-     - 696
+     - 599
+     - 630
+     - 560
      - whole converter, logic through d_cosim, extracted array, 5.1 us
    * - wake
-     - 635
-     - 609
-     - 526
+     - 487
+     - 510
+     - 437
      - whole converter, logic through d_cosim, extracted array, 5.65 us
    * - power
-     - 1033
+     - 911
      - not run
      - not run
-     - four runs, two at a time: converter with d_cosim (136 s of CPU
-       converting, 23 s in power-down) and logic alone on the kit's cells
-       (1032 s converting, 113 s in power-down), 1304 s of CPU in all; its
+     - four runs, two at a time: converter with d_cosim (117 s of CPU
+       converting, 19 s in power-down) and logic alone on the kit's cells
+       (908 s converting, 99 s in power-down), 1143 s of CPU in all; its
        rows hold at tt only
    * - logic_delay
-     - 189
-     - 185
-     - 170
+     - 158
+     - 161
+     - 157
      - synthesised logic alone on the kit's cells, 0.26 us
    * - sampling
-     - 262
-     - 244
-     - 213
+     - 189
+     - 193
+     - 169
      - both sampling switches and arrays, Vcm buffer, 64 held samples
    * - droop
-     - 186
-     - 188
-     - 170
+     - 166
+     - 168
+     - 149
      - front end, drivers and arrays, seven DC conversions
    * - idle
      - not run
      - not run
-     - 110
+     - 98
      - front end, drivers and arrays, 100 us idle and two samples
    * - comparator
-     - 17
-     - 16
-     - 17
+     - 14
+     - 14
+     - 14
      - comparator alone: .noise and the hold transient
    * - startup
-     - 6
-     - 4
-     - 4
+     - 3
+     - 3
+     - 3
      - bias with 1 us and 1 ms supply ramps
    * - vcm_loop
-     - under 1
      - 1
+     - under 1
      - under 1
      - Vcm buffer loop, AC at two loads
    * - fault vcm_miller_to_ground
@@ -88,19 +88,20 @@ runs, two of which run at once.
      -
      - vcm_loop bench on the patched Vcm buffer
 
-The CPU time of signoff/adc.toml sums to about 7230 s, 121 minutes, with
+The CPU time of signoff/adc.toml sums to about 6030 s, 100.5 minutes, with
 the power bench counted by its four runs. The whole of signoff/dac_array.toml
 (extraction, DRC, LVS, the array bench at three corners and 20 seeds, and
-the layout fault) took 37 s on one job, and the build and the tests about
-9 s before the sign-off. ``signoff run signoff/adc.toml`` took 1299 s, and
-the whole ``.ci/run`` 1308 s, 21.8 minutes.
+the layout fault) took 26 s on one job, and the build and the tests about
+5 s before the sign-off. ``signoff run signoff/adc.toml`` took 1106 s, and
+the whole ``.ci/run`` 1111 s, 18.5 minutes (the shell's ``time`` gave
+100.6 minutes of user CPU for the whole run).
 
-The power bench is the longest run at 1033 s, within its 20-minute limit.
-Its logic record, 1032 s of CPU, sets its length: the converter's record
+The power bench is the longest run at 911 s, within its 20-minute limit.
+Its logic record, 908 s of CPU, sets its length: the converter's record
 runs beside it and has ended long before the logic's record pauses for the
-comparator's decisions (design notes, section 4.2). In the clean-clone run
-before that change the logic's record waited for the converter's, and the
-bench took 1141 s.
+comparator's decisions (design notes, section 4.2). In an earlier
+clean-clone run, before that change, the logic's record waited for the
+converter's, and the bench took 1141 s.
 
 2. Budget for the next issue
 ============================
@@ -141,6 +142,6 @@ settling transient of drivers, array and Vcm buffer, the comparator's
      - 5
      - the model bench at one corner and the logic bench
 
-That is about 60 CPU minutes, which with the 122 minutes of this run gives
-about 182 minutes, under the 200 minutes at which a 2-core machine would
+That is about 60 CPU minutes, which with the 101 minutes of this run gives
+about 161 minutes, under the 200 minutes at which a 2-core machine would
 still finish inside CI's 120-minute limit.

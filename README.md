@@ -26,8 +26,8 @@ major-carry transition of plain merged capacitor switching never occurs.
 ## 1 Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of the
-commit "Move the circuit shared by the droop and idle decks into
-benches/front_end.spice" (2026-12-25), which ran `signoff run` on signoff/adc.toml and
+commit "End the power and logic_delay benches through one report helper"
+(2026-12-25), which ran `signoff run` on signoff/adc.toml and
 signoff/dac_array.toml. Values are given at tt / ss_cold / ff_hot; the
 power rows hold at tt alone. "Extracted DAC" means that both DAC arrays are
 the drawn array of layout/dac_array.py as extracted by Magic (capacitance
@@ -92,7 +92,7 @@ bus in the layout script) LVS finds 508 um2 of b7 and 260 um2 of b6 against
 
 The verdicts were `SIGNOFF OPEN` for signoff/adc.toml, whose open rows all
 stand in `signoff/pending`, and `SIGNOFF PASS` for signoff/dac_array.toml.
-The whole `.ci/run` took 1308 s (doc/timing.rst).
+The whole `.ci/run` took 1111 s (doc/timing.rst).
 
 The eight DC levels of the levels bench at tt are converted as follows.
 The input is differential, at 0.5 V common mode, through 200 Ohm a side
