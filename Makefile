@@ -6,9 +6,9 @@ PYTHON  ?= python3
 RTL     := rtl/sar_logic.sv rtl/clock_gate.sv
 BUILD   := build
 
-.PHONY: all setup rtl logic netlists test levels aperture signoff clean
+.PHONY: all setup rtl model flow logic netlists test levels aperture signoff clean
 
-all: setup rtl logic netlists layout
+all: setup rtl model flow logic netlists layout
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -32,17 +32,44 @@ $(BUILD)/rtl/sar_cosim.vvp: rtl/sar_cosim.sv $(RTL)
 	iverilog -g2012 -o $@ rtl/sar_cosim.sv $(RTL)
 
 # ----------------------------------------------------------------------------
-# Logic on the kit's cells, for the power bench
+# Real-number model
 # ----------------------------------------------------------------------------
+# The model and levels benches run it in Icarus; the linearity bench's long
+# ramps take the same sources built by Verilator, about fifty times faster.
+MODEL := model/model_bench.sv model/sar_adc.sv
+
+model: $(BUILD)/model/model_sim
+
+$(BUILD)/model/model_sim: $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_bench \
+		--Mdir $(BUILD)/model/obj -o ../model_sim $(MODEL) $(RTL) > $(BUILD)/model/verilator.log
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/sar_logic/base
+FLOW_INPUTS  := flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS) $(RTL)
+	flow/run_flow.sh
+
+# ----------------------------------------------------------------------------
+# Routed logic on the kit's cells, for the power and logic_delay benches
+# ----------------------------------------------------------------------------
+# The flow's final netlist leaves out its fill cells, whose subcircuits in
+# the kit's SPICE are empty, so they carry no logic and no load.
 CELL_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 logic: $(BUILD)/logic/sar_logic_cells.spice
 
-$(BUILD)/logic/sar_logic_cells.spice: flow/synth_logic.ys flow/cells_to_spice.py $(RTL)
+$(BUILD)/logic/sar_logic_cells.spice: $(FLOW_RESULTS)/6_final.v flow/cells_to_spice.py
 	mkdir -p $(@D)
-	cp $(CELL_LIB) $(BUILD)/logic/typ.lib
-	TMPDIR=/tmp yosys -q -s flow/synth_logic.ys -l $(BUILD)/logic/synth.log > /dev/null
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/read.log \
+	    -p "read_liberty -lib $(CELL_LIB); read_verilog $<; hierarchy -check -top sar_logic; write_json $(BUILD)/logic/sar_logic.json" > /dev/null
 	$(PYTHON) flow/cells_to_spice.py $(BUILD)/logic/sar_logic.json $(CELL_SPICE) $@
 
 # ----------------------------------------------------------------------------
@@ -69,17 +96,31 @@ doc/dac_array.png: $(BUILD)/layout/dac_array.gds layout/dac_array_png.py
 	$(PYTHON) layout/dac_array_png.py $< $@
 
 # ----------------------------------------------------------------------------
+# Datasheet figures and plots from a finished run
+# ----------------------------------------------------------------------------
+# RUN is the root of a clone whose build/signoff holds a whole sign-off of
+# both configurations, e.g. make doc RUN=/path/to/clone. It reads that run
+# and builds nothing, so it stays outside 'all'.
+.PHONY: doc
+
+RUN_NAME ?= clean-clone CI run of commit $(shell git -C "$(RUN)" log -1 --format=%h 2>/dev/null)
+RUN_SPEC  = $(RUN)/build/signoff/adc/spec
+
+doc: $(BUILD)/requirements.stamp
+	@test -n "$(RUN)" || { echo "make doc needs RUN=root of a finished run"; exit 1; }
+	$(PYTHON) doc/figures.py "$(RUN)" doc/figures.rst --run "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py spectrum "$(RUN_SPEC)/model/ss_cold" doc/model_spectrum.png --run "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py linearity $(RUN_SPEC)/linearity/tt_sample_* doc/linearity.png --run "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py wake "$(RUN_SPEC)/wake/ss_cold" doc/wake.png --run "$(RUN_NAME)"
+
+# ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# signoff sim exits 2 when a row of the bench printed no value, which
-# model_agreement does until the real-number model exists; a missed row
-# still exits 1 and fails.
 levels: all
-	signoff sim signoff/adc.toml levels --corner tt || test $$? -eq 2
-	@echo "Rows marked 'not measured' above are not judged by this run; signoff/pending gives the reason."
+	signoff sim signoff/adc.toml levels --corner tt
 
 aperture: all
 	signoff sim signoff/adc.toml aperture --corner ss_cold

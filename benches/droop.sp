@@ -16,6 +16,7 @@ droop  held-plate droop through EMCS conversions of seven DC inputs
 .param vd     = 0
 
 .include front_end.spice
+.include ideal_moves.spice
 
 * ----------------------------------------------------------------------------
 * Sample
@@ -50,7 +51,7 @@ echo "volts first last residue" > droop.txt
 foreach level -0.8913 -0.6 -0.3 0.03 0.3 0.6 0.8913
   alterparam vd = $level
   reset
-  tran 0.5n $&t_stop
+  tran 0.5n $&t_stop 0 2n
   let held = v(topp) - v(topn)
   let first = 1e3
   let last = 1e3

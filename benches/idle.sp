@@ -18,6 +18,7 @@ idle  held sample after a 100 us idle against one without
 .param vd     = 0
 
 .include front_end.spice
+.include ideal_moves.spice
 
 * ----------------------------------------------------------------------------
 * Sample

@@ -4,9 +4,9 @@ clipline levels: eight DC levels across +-0.9 FS on the whole converter
 * ----------------------------------------------------------------------------
 * The supply rises in 100 ns with PD high, as the macro requires. The logic
 * wakes at 150 ns and converts back to back from the first START after the
-* wake count. Each level is applied half a
-* conversion ahead of its own sampling window. The post-script reads
-* levels.txt and prints error_lsb and gain_error_pct.
+* wake count. Each level is applied half a conversion ahead of its own
+* sampling window. The levels bench's command (levels.py) runs this deck and
+* reads levels.txt.
 
 .include ../netlist/adc.spice
 .include pin_loads.spice

@@ -34,26 +34,49 @@ def logic_netlist():
 
 
 def cut(text, kit_text):
-    """sar_logic_cut: sar_logic with the D input of each register in REGISTERS moved to a port d_NAME."""
+    """sar_logic_cut: sar_logic with the D input of each register in REGISTERS moved to a port d_NAME.
+
+    A register is found by the node that it drives, directly or, at a port,
+    through the flow's output buffers.
+    """
     pins = {match[1].lower(): match[2].split() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", kit_text)}
-    lines, moved = [], []
-    for line in text.splitlines():
+    lines = text.splitlines()
+    registers, buffered = {}, {}
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not (words and words[0].lower().startswith("x") and words[-1].lower() in pins):
+            continue
+        order = pins[words[-1].lower()]
+        if len(order) != len(words) - 2:
+            continue
+        nodes = dict(zip(order, words[1:-1]))
+        if {"Q", "D", "CLK"} <= set(order):
+            registers[nodes["Q"]] = (number, order.index("D"))
+        elif re.fullmatch(r"sg13g2_buf_\d+", words[-1].lower()):
+            buffered[nodes["X"]] = nodes["A"]
+
+    missing = []
+    for name in REGISTERS:
+        node, passed = name, set()
+        while node not in registers and node in buffered and node not in passed:
+            passed.add(node)
+            node = buffered[node]
+        if node not in registers:
+            missing.append(name)
+            continue
+        number, pin = registers[node]
+        words = lines[number].split()
+        words[1 + pin] = f"d_{name}"
+        lines[number] = " ".join(words)
+    if missing:
+        raise BenchError(f"registers not found in the logic: {', '.join(sorted(missing))}")
+
+    for number, line in enumerate(lines):
         words = line.split()
         if words[:2] == [".subckt", TOP]:
-            line = f".subckt {TOP}_cut " + " ".join(words[2:] + [f"d_{name}" for name in REGISTERS])
+            lines[number] = f".subckt {TOP}_cut " + " ".join(words[2:] + [f"d_{name}" for name in REGISTERS])
         elif words[:1] == [".ends"]:
-            line = f".ends {TOP}_cut"
-        elif words and words[0].lower().startswith("x") and words[-1].lower() in pins:
-            order = pins[words[-1].lower()]
-            if {"Q", "D", "CLK"} <= set(order) and len(order) == len(words) - 2:
-                nodes = dict(zip(order, words[1:-1]))
-                if nodes["Q"] in REGISTERS:
-                    words[1 + order.index("D")] = f"d_{nodes['Q']}"
-                    moved.append(nodes["Q"])
-                    line = " ".join(words)
-        lines.append(line)
-    if sorted(moved) != sorted(REGISTERS):
-        raise BenchError(f"registers not found in the logic: {', '.join(sorted(set(REGISTERS) - set(moved)))}")
+            lines[number] = f".ends {TOP}_cut"
     return "\n".join(lines) + "\n"
 
 

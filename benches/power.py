@@ -13,7 +13,7 @@ import sys
 import time
 
 from clipline import BITS, power, records
-from clipline.command import BenchError, environment, kit_cells, log_failure, report
+from clipline.command import BenchError, cosim_linked, environment, inlined, kit_cells, log_failure, report, subcircuits
 
 ROOT = pathlib.Path.cwd()
 TOP = ROOT / "netlist/adc.spice"
@@ -53,43 +53,6 @@ COLUMNS = {
     "analog_powerdown": power.ANALOG_POWERDOWN,
     "logic_powerdown": power.LOGIC_POWERDOWN,
 }
-
-
-# ----------------------------------------------------------------------------
-# Converter top for the command's own decks
-# ----------------------------------------------------------------------------
-def subcircuits(text):
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-
-
-def inlined(path, given, folder):
-    """The file with its includes written out, less those that only define cells that signoff gives."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if not match:
-            lines.append(line)
-            continue
-        other = (path.parent / match[1]).resolve()
-        if not other.is_file():
-            raise BenchError(f"{path} includes {match[1]}, which is missing")
-        defined = subcircuits(other.read_text())
-        if defined and defined <= given:
-            continue
-        lines.append(inlined(other, given, folder))
-    text = "\n".join(lines)
-
-    # ngspice lowers the case of a sim_args path, so the model file is linked into the run folder.
-    def link(match):
-        target = pathlib.Path(match[1].replace("$ROOT", str(ROOT)))
-        if not target.is_file():
-            raise BenchError(f"{target} is missing: run 'make rtl'")
-        place = folder / target.name.lower()
-        place.unlink(missing_ok=True)
-        place.symlink_to(target)
-        return f'sim_args=["./{place.name}"]'
-
-    return re.sub(r'sim_args=\["([^"]+)"\]', link, text)
 
 
 # ----------------------------------------------------------------------------
@@ -193,7 +156,7 @@ def measure(jobs):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     given = subcircuits(pathlib.Path(netlist).read_text())
-    (folder / "analog_top.spice").write_text(inlined(TOP, given, folder) + "\n")
+    (folder / "analog_top.spice").write_text(cosim_linked(inlined(TOP, given), folder) + "\n")
     started = time.monotonic()
     spent, tables = run_all(folder, lambda name: deck(name, folder, header, netlist, vdd), jobs, vdd)
     for name, (seconds, _) in spent.items():

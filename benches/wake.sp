@@ -85,10 +85,10 @@ let below = 0 - top_low
 let beyond = (above + below + abs(above - below)) / 2
 let top_excursion_v = (beyond + abs(beyond)) / 2
 print top_low top_high top_excursion_v vcm_low vcm_first_sample
-linearize v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(pd) v(xadc.xcore.sample) v(inp_s) v(inn_s)
+linearize v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(pd) v(xadc.xcore.sample) v(inp_s) v(inn_s) v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(ready) v(xadc.xcore.sample) v(inp_s) v(inn_s) v(pd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata wake.txt v(ready) v(xadc.xcore.sample) v(inp_s) v(inn_s) v(pd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vcm)
 .endc
 
 .end

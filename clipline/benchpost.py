@@ -13,7 +13,6 @@ import sys
 
 from . import LSB_V, RecordError, held, levels, records, spectrum
 
-LEVELS = 8
 SAMPLES = 64
 TONE_CYCLES = 31
 DROOP_INPUTS = 7
@@ -32,18 +31,6 @@ def _vdd():
     if not text:
         raise RecordError("SIGNOFF_VDD is not set")
     return float(text)
-
-
-def post_levels():
-    table = records.read_table(_folder() / "levels.txt", ["ready", "xadc.xcore.sample", "inp_s", "inn_s", *levels.BIT_COLUMNS])
-    points = levels.conversions(table, _vdd())
-    if len(points) != LEVELS:
-        raise RecordError(f"{len(points)} conversions, not {LEVELS}")
-    for index, (volts, code) in enumerate(sorted(points)):
-        print(f"level{index}_code = {code}")
-    error_lsb, gain_error_pct = levels.endpoint_errors(points)
-    print(f"error_lsb = {error_lsb:.4f}")
-    print(f"gain_error_pct = {gain_error_pct:.4f}")
 
 
 def post_sampling():
@@ -89,7 +76,6 @@ def post_aperture():
 
 
 POSTS = {
-    "levels": post_levels,
     "sampling": post_sampling,
     "droop": post_droop,
     "idle": post_idle,

@@ -79,3 +79,16 @@ def endpoint_errors(points):
     worst = max(errors, key=abs)
     gain_error_pct = (slope * LSB_V - 1.0) * 100.0
     return abs(worst), abs(gain_error_pct)
+
+
+def figures(table, vdd, count):
+    """Codes of the count levels in input order, the worst endpoint-line error and the gain error.
+
+    Returns ({name: value}, [(input volts, code)] in input order).
+    """
+    points = sorted(conversions(table, vdd))
+    if len(points) != count:
+        raise RecordError(f"{len(points)} conversions, not {count}")
+    found = {f"level{index}_code": code for index, (_, code) in enumerate(points)}
+    found["error_lsb"], found["gain_error_pct"] = endpoint_errors(points)
+    return found, points

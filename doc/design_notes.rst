@@ -492,3 +492,65 @@ the array runs without the density rules (the configuration does not set
 ``density``, since the array is not a finished tile), so neither is
 checked. Both must be met where the array is placed in the macro, by fill
 exclusion and slits of the shield plane.
+
+6. Real-number model
+====================
+
+6.1 Settling deck with the registers on the kit's cells
+-------------------------------------------------------
+
+The first settling deck clocked nine of the kit's flip-flops, each through
+its own inverter behind the kit's clock gate, so that every move started
+after the register's own delay. Its 2 us took 170 s at tt, 141 s of which
+went to loading the devices at some 26,000 iterations, most of them at the
+78 clock edges on which no plate moved. The registers gave way to PWL
+edges 3.5 ns after each falling clock edge, the delay that the converter
+decks give d_cosim and to which the logic_delay row holds the slowest
+register-to-output path on the kit's cells at every corner (1.35 to
+3.15 ns). The residuals are thus those of the slowest logic. Each move now
+gets two periods, and the 1.39 us deck takes 31 s at tt (model_settling
+in a run folder of build/work, header of the tt corner).
+
+6.2 Variable names glued to a literal in ngspice
+------------------------------------------------
+
+``echo "$kind""_first_b$&k = ..."`` printed the quotes themselves, and
+``echo "$kind_first ..."`` reads a variable named kind_first. ngspice
+takes ``{$kind}_first_b$&k``, which the array deck (``cap_{$side}_b$bit``)
+uses too. A string test (``if $kind eq mid``) did not select its branch
+either, so the settling deck loops over a number.
+
+6.3 The bench script shadowed the model package
+-----------------------------------------------
+
+A command ``python3 benches/model.py`` puts benches/ first on the module
+path, so ``from model import parameters`` found the script itself and
+stopped with a circular import. The script is benches/model_tone.py.
+
+6.4 Ramp length in Icarus
+-------------------------
+
+The model converts 4096 samples in 2.3 s in Icarus, after the settled part
+of the charge balance was kept as a running sum and only pairs still
+settling are evaluated at a comparison (4.3 s before). The linearity
+ramp needs 72,000 conversions, which at that rate would take about 40 s
+in Icarus for each of its 60 runs. The same sources built by Verilator (``make model``) give the
+same codes (tests/test_model.py compares a noisy tone) in 0.05 s for 4096.
+
+6.5 Time step of the front-end deck
+-----------------------------------
+
+The droop deck, which the model and levels benches also run for the held
+transfer and the droop, took 166 s at tt with its step capped at 0.5 ns.
+With a 2 ns cap the truncation control still resolves the sampling and
+switching edges, the seven readings move by at most 3 uV (0.0015 LSB),
+and the deck takes 123 s.
+
+6.6 Planted circuit fault of the model
+--------------------------------------
+
+The fault driver_mid_gate_short draws the drivers' Vcm gates at 0.13 um,
+the minimum length, where section 3.6 explains the 0.30 um. At ss_cold
+pair 8 then leaves 11 LSB of its return to Vcm at the next comparison, and
+the model's SNDR falls from 60.8 dB to 43.4 dB (model bench at ss_cold,
+single runs, the clean netlist and a patched copy).

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_model.py  the real-number model and its parameter file
+# ----------------------------------------------------------------------------
+# tests/cases/model_runs holds the figure lines and droop.txt of the model
+# bench's block runs at tt on the extracted array.
+import pathlib
+import shutil
+
+import pytest
+
+from clipline import LSB_V, RecordError, modelrun
+from clipline.command import BenchError
+from model import parameters
+
+RUNS = pathlib.Path(__file__).parent / "cases" / "model_runs"
+
+
+def convert(tmp_path, values, volts, command=None):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, values, "a test")
+    (tmp_path / "levels.txt").write_text("".join(f"{level:.9f}\n" for level in volts))
+    command = command or modelrun.icarus(tmp_path)
+    return modelrun.convert(tmp_path, command, path, "levels", "levels", {"levels": tmp_path / "levels.txt"})
+
+
+def ideal(volts):
+    return min(1023, max(0, int(volts // LSB_V) + 512))
+
+
+# ----------------------------------------------------------------------------
+# Conversions
+# ----------------------------------------------------------------------------
+def test_nominal_model_converts_ideal_codes(tmp_path):
+    volts = [-1.2, -0.9, (-300.25) * LSB_V, -0.25 * LSB_V, 0.25 * LSB_V, 255.75 * LSB_V, 256.25 * LSB_V, 0.9, 1.2]
+    assert convert(tmp_path, parameters.nominal(), volts) == [ideal(level) for level in volts]
+
+
+def test_offset_shifts_codes_down(tmp_path):
+    values = parameters.nominal() | {"offset_v": 5 * LSB_V}
+    assert convert(tmp_path, values, [0.25 * LSB_V, 100.25 * LSB_V]) == [507, 607]
+
+
+def test_held_transfer_scales_the_input(tmp_path):
+    values = parameters.nominal()
+    for i in range(parameters.HELD_POINTS):
+        values[f"held_first_{i}_v"] = 0.5 * values[f"held_input_{i}_v"]
+        values[f"held_last_{i}_v"] = 0.5 * values[f"held_input_{i}_v"]
+    assert convert(tmp_path, values, [0.5 + 0.5 * LSB_V]) == [ideal(0.25 + 0.25 * LSB_V)]
+
+
+def test_droop_lowers_a_positive_sample(tmp_path):
+    values = parameters.nominal()
+    for i in range(parameters.HELD_POINTS):
+        values[f"held_last_{i}_v"] = values[f"held_first_{i}_v"] - 40 * LSB_V
+    code = convert(tmp_path, values, [200.5 * LSB_V])[0]
+    assert 712 - 30 < code < 712
+
+
+def test_unsettled_pair_8_leaves_its_step_short(tmp_path):
+    # Just below +0.5 V pair 8 moves down first; a share of that step still
+    # to come at the next comparison makes the residue read high.
+    values = parameters.nominal() | {"rail_first_b8": 0.05, "rail_second_b8": 0.01}
+    code = convert(tmp_path, values, [0.5 - 0.25 * LSB_V])[0]
+    assert code > ideal(0.5 - 0.25 * LSB_V)
+    assert convert(tmp_path, parameters.nominal(), [0.5 - 0.25 * LSB_V]) == [767]
+
+
+def test_icarus_and_verilator_agree(tmp_path):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, parameters.nominal() | {"noise_v": 0.3e-3}, "a test")
+    settings = {"samples": 64, "cycles": 31, "amplitude": 0.9}
+    first = modelrun.convert(tmp_path, modelrun.icarus(tmp_path), path, "icarus", "tone", settings, noise_seed=3)
+    second = modelrun.convert(tmp_path, modelrun.verilated(), path, "verilator", "tone", settings, noise_seed=3)
+    assert len(first) == 64 and first == second
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+def test_parameters_from_block_runs(tmp_path):
+    values = parameters.from_runs(RUNS, 1.0)
+    assert values["cap_p_b8_ff"] == pytest.approx(1743.24)
+    assert values["cap_n_top_ff"] == pytest.approx(3548.84)
+    assert values["noise_v"] == pytest.approx(274.738e-6, rel=1e-5)
+    assert values["held_first_0_v"] == pytest.approx(-0.889834)
+    assert values["held_input_6_v"] == pytest.approx(0.8913)
+    assert parameters.from_runs(RUNS, 1.0, noise=False)["noise_v"] == 0.0
+    code = convert(tmp_path, values | {"noise_v": 0.0}, [0.25 * LSB_V])[0]
+    assert abs(code - 512) <= 1
+
+
+def test_ratio_values_keep_an_ideal_comparator_and_front_end():
+    values = parameters.ratio_values(RUNS, 1.0)
+    assert values["cap_p_b8_ff"] == pytest.approx(1743.24)
+    assert values["rail_first_b8"] == parameters.from_runs(RUNS, 1.0)["rail_first_b8"] != 0.0
+    assert values["offset_v"] == values["noise_v"] == 0.0
+    assert all(values[f"held_first_{i}_v"] == values[f"held_input_{i}_v"] for i in range(parameters.HELD_POINTS))
+
+
+def test_missing_run_fails(tmp_path):
+    for name in ["model_array.log", "comparator.log", "model_offset.log", "droop.txt"]:
+        shutil.copy(RUNS / name, tmp_path / name)
+    with pytest.raises(parameters.ParameterError, match="model_settling.log"):
+        parameters.from_runs(tmp_path, 1.0)
+
+
+def test_garbled_droop_record_fails(tmp_path):
+    for path in RUNS.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    lines = (tmp_path / "droop.txt").read_text().splitlines()
+    (tmp_path / "droop.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(parameters.ParameterError, match="not 7"):
+        parameters.from_runs(tmp_path, 1.0)
+
+
+def test_missing_parameter_is_refused():
+    values = parameters.nominal()
+    del values["cap_p_b3_ff"]
+    with pytest.raises(parameters.ParameterError, match="cap_p_b3_ff"):
+        parameters.write("/dev/null", values, "a test")
+
+
+def test_model_refuses_a_misordered_file(tmp_path):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, parameters.nominal(), "a test")
+    lines = path.read_text().splitlines()
+    lines[4], lines[5] = lines[5], lines[4]
+    path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "levels.txt").write_text("0.1\n")
+    with pytest.raises(BenchError, match="failed"):
+        modelrun.convert(tmp_path, modelrun.icarus(tmp_path), path, "levels", "levels", {"levels": tmp_path / "levels.txt"})
+
+
+def test_truncated_codes_fail(tmp_path):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, parameters.nominal(), "a test")
+    (tmp_path / "levels.txt").write_text("0.1\n")
+    command = ["sh", "-c", 'printf "51" > levels.codes; echo MODEL DONE', "model"]
+    with pytest.raises(RecordError):
+        modelrun.convert(tmp_path, command, path, "levels", "levels", {"levels": tmp_path / "levels.txt"})
