@@ -85,11 +85,15 @@ def deck(name, folder, header, netlist, vdd):
         (folder / "wait.sh").write_text(WAIT.format(command=os.getpid()))
         run = [f"stop when time = {PAUSE_S:.6g}", *run, "shell sh wait.sh", "source comparator.sp", "resume"]
     # KLU: the logic runs take a quarter less time than with Sparse 1.3, with the same current.
+    # The converting logic run of the routed netlist took 1290 s at reltol 1e-4, past the
+    # 20 minutes that a run may take, and 617 s at 1e-3 with the same code and 1.7 % more
+    # logic current (75.4 and 76.7 uA at tt). The power-down runs keep 1e-4.
+    solver = ".option klu reltol=1e-3" if name == "logic_converting" else ".option klu"
     body += [
         f".param release={release:.6g}",
         f'.include "{FRAGMENTS / "power_drive.spice"}"',
         f'.include "{FRAGMENTS / f"power_{half}.spice"}"',
-        ".option klu",
+        solver,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

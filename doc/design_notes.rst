@@ -291,6 +291,16 @@ analog supply, 13.07 uA reference, 65.92 uA logic) and 0.456 uA in
 power-down (0.399 uA of it the logic), in 901 s of wall time and 1007 s of
 CPU: the logic's converting record alone took 791 s.
 
+The routed netlist of the stock flow has 451 cells instead of 313, with 17
+clock buffers, 33 clock inverters, 72 repair buffers and three hold cells.
+On it the logic's converting record took 1290 s at reltol 1e-4 (power
+bench at tt, development run), past the 20 minutes that one run may take.
+At reltol 1e-3 the same record took 617 s and converted to the same code
+(668), with 76.7 uA of logic current in the conversion window against
+75.4 uA, so that record alone runs at 1e-3, 1.7 % high against a limit
+that it meets by more than a factor of two. The power-down records, whose
+row has the smaller margin, keep 1e-4.
+
 4.3 Top plates below ground after power-down
 --------------------------------------------
 
@@ -390,8 +400,8 @@ falling edge at which the logic registers q. The converter decks now give
 d_cosim 3.5 ns for every output at every corner, more than the slowest
 output at ss_cold, which leaves the comparator 14.4 ns against its 7.57 ns
 decision time at 1 mV at ss_cold. The own row logic_delay holds the cells'
-slowest output to the 3.5 ns, and the next issue's model takes the delays
-per corner.
+slowest output to the 3.5 ns, and the model's settling deck starts every
+move 3.5 ns after its clock edge too (section 6.1).
 
 The first logic_delay run at ss_cold did not finish in its 20 minutes with
 ngspice's default Sparse 1.3 solver, against 3 minutes at tt. The first
@@ -554,3 +564,21 @@ the minimum length, where section 3.6 explains the 0.30 um. At ss_cold
 pair 8 then leaves 11 LSB of its return to Vcm at the next comparison, and
 the model's SNDR falls from 60.8 dB to 43.4 dB (model bench at ss_cold,
 single runs, the clean netlist and a patched copy).
+
+6.7 Agreement with the transistors at the ends of the range
+-----------------------------------------------------------
+
+On the eight levels the model gives 43, 177, 311, 445, 578, 712, 846 and
+980 at every corner. The transistors give the same at tt, 44 and 979 for
+the end levels at ss_cold, and 42, 176, 310, 713, 847 and 981 for six of
+the levels at ff_hot
+(levels bench, development runs of the adc configuration, extracted
+array), so model_agreement reads 0, 1 and 1 LSB. The transistors' gain
+error moves with the corner (1.67, 1.45 and 1.89 %) while the model's
+stays near 1.67 %. Two causes were ruled out by runs at ss_cold: the
+top-plate capacitance changes by under 1 fF between 0.1 and 1.0 V on the
+plate (array deck with the plate's bias stepped), and the comparator's
+kickback moves the held difference by 0.04 mV at the first comparison of
+a 0.9 V input and by 1 uV after that (settling deck with the comparator
+clocked). What moves the transistors' gain with the corner was not found,
+and the row holds with no margin at ss_cold and ff_hot.

@@ -82,8 +82,10 @@ here is a bench of ``signoff/adc.toml`` unless it says otherwise.
        DAC from counting noise alone.
      - blocks the DNL row
      - Slow ramp with at least 64 hits a code, comparator noise off.
-     - tests/test_histogram.py (known code widths); the linearity bench is
-       not built yet and is listed in signoff/pending.
+     - tests/test_histogram.py (known code widths); bench linearity (locked
+       rows inl and dnl at tt, own rows inl_corners and dnl_corners at
+       ss_cold and ff_hot), a 72,000-conversion ramp of the model over 20
+       seeds, comparator noise off.
    * - R8
      - The CPU time of the whole-converter runs had no budget.
      - degrades margin
@@ -121,10 +123,16 @@ against the design as built.
      - Slow DAC settling at ss_cold leaves the pair-8 step 10 mV short, so
        codes 763 to 767 go missing; the eight levels lie far from the
        transitions and no row sees it.
-     - not built yet
-     - The model must take each bit's residual at the comparison edge from
-       a transistor run of drivers, array and Vcm buffer at each corner.
-       Listed in signoff/pending under model.
+     - built
+     - The model takes each pair's residual at the comparison edge, towards
+       a rail and back to Vcm, from a transistor run of the drivers, both
+       extracted arrays and the Vcm buffer at each corner
+       (benches/model_settling.sp), moves starting 3.5 ns after the clock
+       edge. The model bench's SNDR and the linearity bench's INL and DNL
+       at ss_cold and ff_hot carry it. The planted fault
+       driver_mid_gate_short (Vcm gates at 0.13 um) leaves 11 LSB of pair 8
+       at ss_cold and is caught by the SNDR row (design notes, section
+       6.6).
    * - 2
      - With sample held high while idle, the boost capacitor floats and
        droops, so a conversion after a long idle reads a stale value.
@@ -213,8 +221,9 @@ the README's results.
        at every corner; the converter decks give d_cosim 3.5 ns, more than
        the slowest output at ss_cold (design notes, section 4.7).
      - bench logic_delay (own row logic_delay, at most 3.5 ns) at every
-       corner. The model's settling residuals after that delay are the
-       next issue's, listed in signoff/pending under model.
+       corner, on the flow's routed netlist; bench model, whose settling
+       deck starts each move 3.5 ns after its clock edge (design notes,
+       section 6.1), at every corner.
    * - R17
      - ``make test`` and ``make levels`` install the Python packages of
        requirements.txt for the python3 that they run (target setup), and
@@ -226,15 +235,20 @@ the README's results.
    * - P1
      - Own rows with the INL and DNL figures and limits at ss_cold and
        ff_hot over the same 20 seeds.
-     - not built yet: the linearity bench of the next issue, listed in
-       signoff/pending under linearity.
+     - bench linearity: own rows inl_corners and dnl_corners at ss_cold and
+       ff_hot over the 20 seeds of the locked rows inl and dnl, each run
+       with the corner's settling residuals.
    * - P2
      - The power bench's cells from the flow's final netlist.
-     - not built yet: the flow of the next issue, listed in signoff/pending
-       under flow.
+     - bench power (locked rows converting_current and powerdown_current)
+       at tt: its logic is build/logic/sar_logic_cells.spice, made by
+       ``make logic`` from the flow's 6_final.v (clock-tree, port and hold
+       buffers included) before ``signoff run``; bench flow for the routed
+       logic's slack and violations.
    * - P3
      - Power-down and converting windows as separate runs (R11); the idle
        case in its own deck with a coarse step at ff_hot only (R13).
-     - benches power and idle as above. The levels bench's block runs
-       beside its converter transient come with the model of the next
-       issue, listed in signoff/pending under model.
+     - benches power and idle as above; bench levels, a command bench that
+       runs the converter's transient and the model's block runs as two
+       processes side by side (doc/timing.rst gives its time at
+       ss_cold).

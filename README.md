@@ -151,44 +151,47 @@ count, and the first START may come 1 us after release.
 
 ## 4 Use
 
-The project needs IHP SG13G2 under `$PDK_ROOT`, ngspice 45, Icarus Verilog,
-Yosys, Magic, Netgen, KLayout, Python 3 and the `signoff` command. `signoff`
-is the project's sign-off tool: a run of `signoff run` ends in one verdict
-line, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`. The Python packages
-(NumPy, pytest, gdstk and KLayout's module) are listed in requirements.txt;
-`make` installs them for the python3 that it runs, so the two commands
-below need nothing else.
+The project needs IHP SG13G2 under `$PDK_ROOT`, the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD, Yosys and KLayout),
+ngspice 45, Icarus Verilog, Verilator, Magic, Netgen, Python 3 and the
+`signoff` command. `signoff` is the project's sign-off tool: a run of
+`signoff run` ends in one verdict line, and only `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`. The Python packages (NumPy, pytest, gdstk, KLayout's
+module and matplotlib) are listed in requirements.txt; `make` installs them
+for the python3 that it runs, so the two commands below need nothing else.
 
-The main job converts the eight DC levels at the typical corner and prints
-their codes:
+The main job converts the eight DC levels at the typical corner, on the
+transistors and on the real-number model, and prints both sets of codes:
 
     make levels
 
-It ends with status 0 when the converter converts, and names the rows it
-cannot judge yet (model_agreement, until the real-number model exists).
-
-The tests (measurements, logic sequence, layout script) run with:
+The tests (measurements, model, logic benches, flow reports, layout
+script, datasheet tables) run with:
 
     make test
 
-`make layout` draws the DAC array into build/layout/dac_array.gds,
-`make signoff` runs the whole sign-off of the converter, and `make
-aperture` runs the converter at ss_cold on a full-scale sine sampled at its
-zero crossing, outside CI. `.ci/run` builds everything, runs the tests and
-signs off both configurations, signoff/adc.toml and signoff/dac_array.toml,
-side by side.
+`make flow` takes the logic through the stock flow into build/flow, `make
+model` builds the model's Verilator image for the linearity bench, `make
+layout` draws the DAC array into build/layout/dac_array.gds, `make signoff`
+runs the whole sign-off of the converter, and `make aperture` runs the
+converter at ss_cold on a full-scale sine sampled at its zero crossing,
+outside CI. `make doc RUN=DIR` renews doc/figures.rst and the plots from
+the run folders of a clone in DIR after its `.ci/run`. `.ci/run` builds
+everything, runs the tests and signs off both configurations,
+signoff/adc.toml and signoff/dac_array.toml, side by side.
 
 ## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the synthesised logic for the benches that run it on the kit's cells |
+| netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the routed logic for the benches that run it on the kit's cells |
 | layout/ | dac_array.py, the gdstk script that draws one DAC side; dac_array_png.py, the picture doc/dac_array.png |
 | rtl/ | sar_logic.sv, its clock gate and the d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the fragments that they include (front_end.spice, pin_loads.spice, the power and logic loads); power.py and logic_delay.py are the command benches that write and run their own decks |
-| clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, held-sample droop, supply current, logic delay, the array's DNL, and the benches' post-scripts |
-| flow/ | synthesis of the logic onto the kit's cells |
+| model/ | sar_adc.sv, the real-number model around sar_logic.sv; model_bench.sv, its tone, ramp and level runs; parameters.py, which writes its parameter file from the block runs |
+| benches/ | ngspice decks, one a bench, the model's block decks (model_array, model_settling, model_offset) and the fragments that they include; power.py, logic_delay.py, levels.py, model_tone.py, linearity.py, logic.py and flow.py are the command benches |
+| clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, held-sample droop, supply current, logic delay, the array's DNL, the logic benches' and flow's reports, the model's runs, and the benches' post-scripts |
+| flow/ | run_flow.sh with config.mk and constraint.sdc for the stock flow, the per-corner timing script, and cells_to_spice.py, which turns the routed netlist into SPICE |
 | signoff/ | adc.toml, dac_array.toml, the locked limits and the pending list |
-| doc/ | design review table, design notes, bench times, the drawn array |
-| tests/ | pytest, the logic sequence test, test inputs (cases/) and planted faults |
+| doc/ | datasheet with its generated tables (figures.py) and plots (plots.py), design review table, design notes, bench times |
+| tests/ | pytest, the logic bench and reset test (rtl/), test inputs (cases/) and planted faults |
