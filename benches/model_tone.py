@@ -5,11 +5,10 @@
 """The model bench's command, run by signoff from the project's root."""
 
 import argparse
-import math
 import pathlib
 import sys
 
-from clipline import modelrun, spectrum
+from clipline import LSB_V, modelrun, spectrum
 from clipline.command import environment, report
 from model import parameters
 
@@ -47,7 +46,7 @@ def measure(jobs):
 def pair_residual(values, k):
     """Pair k's settling residual at its comparison edge, in LSB of the top-plate difference."""
     step_lsb = (values[f"cap_p_b{k}_ff"] / values["cap_p_top_ff"] + values[f"cap_n_b{k}_ff"] / values["cap_n_top_ff"]) \
-        * values["vref_v"] / 2 / (2.0 / 1024)
+        * values["vref_v"] / 2 / LSB_V
     return step_lsb * max(abs(values[f"rail_first_b{k}"]), abs(values[f"mid_first_b{k}"]))
 
 

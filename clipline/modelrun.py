@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 """Shared by the model, levels and linearity benches."""
 
-import os
 import pathlib
 import subprocess
 

@@ -361,9 +361,8 @@ names the run and the generator.
    Wake of the whole converter at ss_cold (extracted DAC). Power-down is
    entered in mid-conversion, the input moves and Vcm is discharged while
    the converter is down, PD is released at t0 and START comes at
-   t0 + 1 us. The wake bench records no Vcm waveform, so Vcm is shown by
-   the two values that its deck prints. Drawn by ``doc/plots.py wake`` from
-   the wake bench's run folder at ss_cold.
+   t0 + 1 us. Drawn by ``doc/plots.py wake`` from the wake bench's run
+   folder at ss_cold.
 
 .. figure:: dac_array.png
    :alt: Layout of one DAC side
@@ -490,4 +489,15 @@ logic runs in Icarus.
 * The logic in the whole-converter benches has a fixed 3.5 ns delay at
   every corner, which the logic_delay row holds against the routed cells.
   The logic's current comes from the routed cells without their wires.
+* The model agrees with the transistors on the eight levels to 1 LSB at
+  ss_cold and ff_hot, the row's limit, because the transistors' gain error
+  moves with the corner while the model's barely does. The cause was not
+  found (design notes, section 6.7).
+* The linearity bench takes the front end and the comparator as ideal, so
+  its INL and DNL show the arrays' mismatch and the drivers' settling
+  alone. The held-sample transfer, the droop and the comparator offset are
+  in the model bench's SNDR and the levels bench's agreement.
+* The logic's converting record of the power bench runs at reltol 1e-3,
+  which reads its current 1.7 % high against a run at 1e-4 (design notes,
+  section 4.2).
 * The three corners of section 4 are the only ones that CI simulates.

@@ -135,7 +135,6 @@ module sar_adc_model (
     // at the rate that run showed from the first to its last reading.
     real     held;
     real     droop_rate;
-    realtime opened_at;
     realtime first_compare;
     bit      first_pending;
 
@@ -156,7 +155,6 @@ module sar_adc_model (
         last       = held_last[i] + share * (held_last[i + 1] - held_last[i]);
         held       = first;
         droop_rate = (last - first) / droop_span_ns;
-        opened_at     = $realtime;
         first_pending = 1;
     end
 
