@@ -223,7 +223,7 @@ these front-end runs do not contain. The comparator and logic timing are
 not tested by them.
 
 3.11 Operating point of the front-end decks at ss_cold
------------------------------------------------------
+------------------------------------------------------
 
 With the 1 um input device, the droop bench at ss_cold stopped at its fifth
 input (0.3 V): gmin and source stepping failed, and every node of the Vcm

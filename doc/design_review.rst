@@ -75,7 +75,7 @@ here is a bench of ``signoff/adc.toml`` unless it says otherwise.
        25 uA in power-down from the clocked flip-flops alone.
      - blocks the power-down row in silicon
      - The clock is gated inside the macro by a latch-based gate; the power
-       bench runs the synthesised logic on the kit's cells.
+       bench runs the routed logic on the kit's cells.
      - bench power (locked rows converting_current, powerdown_current).
    * - R7
      - A 65,536-sample sine histogram reads 0.62 LSB of DNL on a perfect
@@ -180,12 +180,13 @@ the README's results.
      - The configurations run at once in ``.ci/run`` (adc on seven jobs,
        dac_array on one). The power bench is a command bench of four
        single-threaded runs, two at a time: the converter with the logic
-       through d_cosim and the synthesised logic alone on the kit's cells,
+       through d_cosim and the routed logic alone on the kit's cells,
        each as a power-down and a converting record, their currents added
        (design notes, section 4.2).
-     - doc/timing.rst: every run's time from the CI run, their CPU sum,
-       the whole run and the estimate for the next issue; bench power
-       (locked rows converting_current and powerdown_current) at tt.
+     - doc/timing.rst: every run's time from the CI run, their CPU sum and
+       the whole run against the 30-minute and 200-minute limits; bench
+       power (locked rows converting_current and powerdown_current) at tt,
+       630 s on the routed logic.
    * - R12
      - The main switch is 8 um in eight 1 um fingers, which leaks 6.4 nA at
        ff and 85 C against 23 nA for 16 um in two fingers (design notes,
@@ -217,7 +218,7 @@ the README's results.
        dac_array among their cells, whose layout and C-only parasitics
        signoff/adc.toml gives.
    * - R16
-     - The logic_delay bench runs the synthesised logic on the kit's cells
+     - The logic_delay bench runs the routed logic on the kit's cells
        at every corner; the converter decks give d_cosim 3.5 ns, more than
        the slowest output at ss_cold (design notes, section 4.7).
      - bench logic_delay (own row logic_delay, at most 3.5 ns) at every

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* adc_gates.spice  synthesised logic on the kit's standard cells
+* adc_gates.spice  routed logic on the kit's standard cells
 * ----------------------------------------------------------------------------
 * The one place that names the cell netlist of sar_logic, for the benches
 * that run the logic on transistors (power, logic_delay). The kit's cells
