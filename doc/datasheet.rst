@@ -490,9 +490,10 @@ logic runs in Icarus.
   every corner, which the logic_delay row holds against the routed cells.
   The logic's current comes from the routed cells without their wires.
 * The model agrees with the transistors on the eight levels to 1 LSB at
-  ss_cold and ff_hot, the row's limit, because the transistors' gain error
-  moves with the corner while the model's barely does. The cause was not
-  found (design notes, section 6.7).
+  ss_cold and ff_hot, the row's limit. At ss_cold the converter holds its
+  sample about 0.4 LSB lower at full scale than the front-end deck from
+  which the model takes its transfer, for a reason not yet found (design
+  notes, section 6.7).
 * The linearity bench takes the front end and the comparator as ideal, so
   its INL and DNL show the arrays' mismatch and the drivers' settling
   alone. The held-sample transfer, the droop and the comparator offset are

@@ -571,14 +571,34 @@ single runs, the clean netlist and a patched copy).
 On the eight levels the model gives 43, 177, 311, 445, 578, 712, 846 and
 980 at every corner. The transistors give the same at tt, 44 and 979 for
 the end levels at ss_cold, and 42, 176, 310, 713, 847 and 981 for six of
-the levels at ff_hot
-(levels bench, development runs of the adc configuration, extracted
-array), so model_agreement reads 0, 1 and 1 LSB. The transistors' gain
-error moves with the corner (1.67, 1.45 and 1.89 %) while the model's
-stays near 1.67 %. Two causes were ruled out by runs at ss_cold: the
-top-plate capacitance changes by under 1 fF between 0.1 and 1.0 V on the
-plate (array deck with the plate's bias stepped), and the comparator's
-kickback moves the held difference by 0.04 mV at the first comparison of
-a 0.9 V input and by 1 uV after that (settling deck with the comparator
-clocked). What moves the transistors' gain with the corner was not found,
-and the row holds with no margin at ss_cold and ff_hot.
+the levels at ff_hot (levels bench, clean-clone CI run of 7ff5534), so
+model_agreement reads 0, 1 and 1 LSB.
+
+The model's residues at its comparisons show how near each level lies to
+a code transition (a copy of the model that prints its residue at each
+comparison, kept outside the project, on the parameter files of the same
+run's levels bench). At ss_cold the two end levels come within 0.04 LSB of
+one, at the eighth comparison, so a difference of that size between model
+and transistors moves them by a code. At ff_hot the nearest approach of
+the six levels that differ is 0.24 to 0.36 LSB, at the last comparison, so
+there the transistors read about 0.4 LSB further out than the model at
++-0.9 V, a gain error larger by about 0.09 %. Two causes were ruled out by
+runs at ss_cold: the top-plate capacitance changes by under 1 fF between
+0.1 and 1.0 V on the plate (array deck with the plate's bias stepped), and
+the comparator's kickback moves the held difference by 0.04 mV at the
+first comparison of a 0.9 V input and by 1 uV after that (settling deck
+with the comparator clocked).
+
+A rerun of the levels deck at ss_cold that saved the top plates (outside
+CI, same netlist) locates the difference at the sample itself. Just before
+the first comparison the transistors hold 0.99839 of the input at 0.9 V,
+against 0.99924 in the front-end deck from which the model takes its
+transfer (0.77 mV, 0.39 LSB), and the difference shrinks in proportion
+towards mid-scale. Over the conversion it falls to 0.14 to 0.16 LSB from
+the fourth comparison on, and at the eighth comparison of the end levels
+that is more than the 0.04 LSB by which the model clears the transition. The real comparator in the front-end deck, in place of
+its 18 fF estimate, left the front-end deck's transfer unchanged. The
+front-end deck samples once, from an operating point with the boost
+capacitors fully charged, while the converter samples back to back with
+11 cycles to recharge them, which is the likely cause and was not tested.
+The row holds with no margin at ss_cold and ff_hot.
