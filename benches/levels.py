@@ -24,9 +24,7 @@ def measure(jobs):
 
     # The converter's transient takes one job and the model's block runs,
     # one after another, the other.
-    decks = {"levels": prepared(DECK, folder, header, netlist)}
-    for name, (deck, cells) in modelrun.BLOCKS.items():
-        decks[name] = prepared(ROOT / deck, folder, header, netlist, [modelrun.kit_cells()] if cells else [])
+    decks = {"levels": prepared(DECK, folder, header, netlist)} | modelrun.block_decks(folder, header, netlist)
     for name, seconds in run_decks(folder, decks, jobs).items():
         print(f"run {name}: {seconds:.0f} s of CPU")
 

@@ -25,20 +25,23 @@ BLOCKS = {
 }
 
 
-def block_parameters(folder, header, netlist, vref, jobs, noise=True, names=None, reader=None):
-    """Run the block simulations in folder and return the model's parameters, with the CPU seconds of each run.
-
-    reader(folder, vref) takes the parameters from the runs; by default all
-    of them, with the comparator noise on or off.
-    """
-    names = list(BLOCKS) if names is None else names
+def block_decks(folder, header, netlist, names=None):
+    """Write the decks of the named block runs (all by default) into folder; {name: deck path}."""
     decks = {}
-    for name in names:
+    for name in list(BLOCKS) if names is None else names:
         deck, cells = BLOCKS[name]
         decks[name] = prepared(ROOT / deck, folder, header, netlist, [kit_cells()] if cells else [])
-    spent = run_decks(folder, decks, jobs)
+    return decks
+
+
+def block_parameters(folder, header, netlist, vref, jobs, names=None, reader=parameters.from_runs):
+    """Run the block simulations in folder and return the model's parameters, with the CPU seconds of each run.
+
+    reader(folder, vref) takes the parameters from the runs.
+    """
+    spent = run_decks(folder, block_decks(folder, header, netlist, names), jobs)
     try:
-        values = reader(folder, vref) if reader else parameters.from_runs(folder, vref, noise=noise)
+        values = reader(folder, vref)
     except parameters.ParameterError as error:
         raise BenchError(str(error)) from error
     return values, spent
@@ -60,7 +63,7 @@ def verilated():
     return [str(VERILATED)]
 
 
-def convert(folder, command, parameter_file, name, mode, settings, noise_seed=None, limit=None):
+def convert(folder, command, parameter_file, name, mode, settings, noise_seed=None):
     """Run the model's bench and return the codes it wrote, one a conversion.
 
     settings holds the mode's plusargs (samples, cycles, amplitude, low,
@@ -73,7 +76,7 @@ def convert(folder, command, parameter_file, name, mode, settings, noise_seed=No
     args += [f"+{key}={value}" for key, value in settings.items()]
     args += [f"+seed={noise_seed}"] if noise_seed is not None else ["+noiseless"]
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(args, cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=limit)
+        done = subprocess.run(args, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or "MODEL ERROR" in text or "MODEL DONE" not in text:
         raise BenchError(f"the model's {mode} run failed; see {folder / name}.log")
