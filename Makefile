@@ -81,19 +81,25 @@ netlist/dac_array.spice: netlist/dac_array.py
 	$(PYTHON) netlist/dac_array.py
 
 # ----------------------------------------------------------------------------
-# Drawn DAC array
+# Drawn blocks
 # ----------------------------------------------------------------------------
-.PHONY: layout
+# Each block's configuration in signoff/ runs the kit's DRC and LVS on it.
+# The switch and the comparator place the kit's PCells through KLayout's
+# Python module.
+.PHONY: layout pictures
 
-layout: $(BUILD)/layout/dac_array.gds
+DRAWN := dac_array sample_switch comparator
 
-# signoff/dac_array.toml runs the kit's DRC and LVS on it
-$(BUILD)/layout/dac_array.gds: layout/dac_array.py | $(BUILD)/requirements.stamp
-	$(PYTHON) layout/dac_array.py $@
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-# the committed picture, remade only on request
-doc/dac_array.png: $(BUILD)/layout/dac_array.gds layout/dac_array_png.py
-	$(PYTHON) layout/dac_array_png.py $< $@
+$(BUILD)/layout/%.gds: layout/%.py | $(BUILD)/requirements.stamp
+	$(PYTHON) layout/$*.py $@
+
+# the committed pictures, remade only on request
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: $(BUILD)/layout/%.gds layout/layout_png.py
+	$(PYTHON) layout/layout_png.py $* $< $@
 
 # ----------------------------------------------------------------------------
 # Datasheet figures and plots from a finished run

@@ -368,7 +368,7 @@ names the run and the generator.
    :alt: Layout of one DAC side
 
    One DAC side as drawn (Metal2 buses, Metal5 plates, MIM, TopMetal1 and
-   TopMetal2 straps), drawn by ``layout/dac_array_png.py`` from the GDS of
+   TopMetal2 straps), drawn by ``layout/layout_png.py`` from the GDS of
    ``layout/dac_array.py``.
 
 8. Verification

@@ -53,6 +53,7 @@ BUS_DROP = 3.0        # first bus 8 um below the top-plate straps, beyond the ex
 BUS_RISE = 6.7        # upper buses, 8 um above the header
 JOIN = 2.0            # joins beside the ring, 8.5 um from the outer straps
 HEADER = 2.0          # TM2.a; over the dummy row, which shields it from the substrate
+SLOT = 0.4            # shield slot, clear of the b6 and b8 tracks beside the gap
 
 GROUPS = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bu"]
 SIZES = {"b8": 256, "b7": 128, "b6": 64, "b5": 32, "b4": 16,
@@ -148,18 +149,22 @@ def draw(group):
     strap_left = (PITCH - STRAP) / 2
 
     # dummy ring, plates and top plates to VSS
+    # The dummies under the top-plate header keep only their Metal5 plate,
+    # so that no VSS MIM or TopMetal1 strap lies under the header.
     ring = [(i, j) for i in range(-1, COLUMNS + 1) for j in range(-1, ROWS + 1)
             if i in (-1, COLUMNS) or j in (-1, ROWS)]
     for i, j in ring:
         x, y = i * PITCH, j * PITCH
-        unit(cell, x, y)
         square(cell, VIA4, x + PITCH / 2, y + PITCH / 2, CUT)
-        if j in (-1, ROWS):
+        if j == ROWS and i not in (-1, COLUMNS):
+            square(cell, METAL5, x + PITCH / 2, y + PITCH / 2, PLATE)
+            continue
+        unit(cell, x, y)
+        if j == -1 and i not in (-1, COLUMNS):
             square(cell, TOPVIA1, x + TIE, y + PITCH / 2, VIA_MIM)
         else:
             square(cell, TOPVIA1, x + PITCH / 2, y + TIE, VIA_MIM)
-    for j in (-1, ROWS):
-        box(cell, TOPMETAL1, low, j * PITCH + strap_left, high, j * PITCH + strap_left + STRAP)
+    box(cell, TOPMETAL1, low, -PITCH + strap_left, high, -PITCH + strap_left + STRAP)
     for i in (-1, COLUMNS):
         box(cell, TOPMETAL1, i * PITCH + strap_left, bottom, i * PITCH + strap_left + STRAP, top)
 
@@ -183,6 +188,13 @@ def draw(group):
         hole = ISLAND + 2 * CLEAR
         holes.append(gdstk.rectangle((tap_x - hole / 2, tap_y - hole / 2),
                                      (tap_x + hole / 2, tap_y + hole / 2)))
+
+    # shield slots under the gaps between columns, where no track runs
+    # They cut the fringe from the top-plate wiring through the plate gaps
+    # down to the shield, which is most of the top plate's parasitic.
+    for column in range(-1, COLUMNS):
+        middle = (column + 1) * PITCH
+        holes.append(gdstk.rectangle((middle - SLOT / 2, 0), (middle + SLOT / 2, ROWS * PITCH)))
     for polygon in gdstk.boolean(shield, holes, "not", layer=METAL4[0], datatype=METAL4[1]):
         cell.add(polygon)
 

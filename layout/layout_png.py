@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# dac_array_png.py  draws the DAC array's GDS into a PNG
+# layout_png.py  draws a drawn block's GDS into a PNG
 # ----------------------------------------------------------------------------
-"""python3 layout/dac_array_png.py build/layout/dac_array.gds doc/dac_array.png"""
+"""python3 layout/layout_png.py dac_array build/layout/dac_array.gds doc/dac_array.png"""
 
 import os
 import pathlib
@@ -14,9 +14,14 @@ import klayout.lay as lay
 
 WIDTH, HEIGHT = 960, 620
 LAYERS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-# drawn layers shown: Metal2 buses, Metal5 plates, MIM, TopMetal1 straps and
-# the TopMetal2 header; the Metal3 tracks and the Metal4 shield would hide them
-SHOWN = {(10, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
+# Shown layers and title of each block
+# The array shows its Metal2 buses, Metal5 plates, MIM, TopMetal1 straps and
+# the TopMetal2 header; the Metal3 tracks and the Metal4 shield would hide
+# them.
+BLOCKS = {
+    "dac_array": ({(10, 0), (67, 0), (36, 0), (126, 0), (134, 0)},
+                  "dac_array, one DAC side: 512 cap_cmim units and the dummy ring"),
+}
 
 
 def add_text(path, key, text):
@@ -30,20 +35,21 @@ def add_text(path, key, text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: dac_array_png.py LAYOUT.gds PICTURE.png", file=sys.stderr)
+    if len(argv) != 4 or argv[1] not in BLOCKS:
+        print(f"usage: layout_png.py {{{'|'.join(BLOCKS)}}} LAYOUT.gds PICTURE.png", file=sys.stderr)
         return 2
-    source, target = argv[1], argv[2]
+    name, source, target = argv[1:]
+    shown, title = BLOCKS[name]
     view = lay.LayoutView()
     view.load_layout(source, True)
     view.load_layer_props(os.path.expandvars(LAYERS))
     for node in view.each_layer():
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
     view.max_hier()
     view.zoom_fit()
     view.save_image(target, WIDTH, HEIGHT)
-    add_text(target, "Software", "layout/dac_array_png.py from build/layout/dac_array.gds (make layout)")
-    add_text(target, "Title", "dac_array, one DAC side: 512 cap_cmim units and the dummy ring")
+    add_text(target, "Software", f"layout/layout_png.py from build/layout/{name}.gds (make layout)")
+    add_text(target, "Title", title)
     return 0
 
 

@@ -203,7 +203,7 @@ signoff/adc.toml and signoff/dac_array.toml, side by side.
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the routed logic for the benches that run it on the kit's cells |
-| layout/ | dac_array.py, the gdstk script that draws one DAC side; dac_array_png.py, the picture doc/dac_array.png |
+| layout/ | dac_array.py, the gdstk script that draws one DAC side; layout_png.py, which draws each block's picture in doc/ |
 | rtl/ | sar_logic.sv, its clock gate and the d_cosim wrapper |
 | model/ | sar_adc.sv, the real-number model around sar_logic.sv; model_bench.sv, its tone, ramp and level runs; parameters.py, which writes its parameter file from the block runs |
 | benches/ | ngspice decks, one a bench, the model's block decks (model_array, model_settling, model_offset) and the fragments that they include; power.py, logic_delay.py, levels.py, model_tone.py, linearity.py, logic.py and flow.py are the command benches |
