@@ -6,7 +6,7 @@ PYTHON  ?= python3
 RTL     := rtl/sar_logic.sv rtl/clock_gate.sv
 BUILD   := build
 
-.PHONY: all setup rtl model flow logic netlists test levels aperture signoff clean
+.PHONY: all setup rtl model flow logic netlists test levels aperture supply crossings signoff clean
 
 all: setup rtl model flow logic netlists layout
 
@@ -130,6 +130,25 @@ levels: all
 
 aperture: all
 	signoff sim signoff/adc.toml aperture --corner ss_cold
+
+# each block's shortest bench at the four crossings of the supply,
+# temperature and passives ranges that the locked corners leave out
+CROSSINGS        := ss_cold_high_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
+CROSSING_BENCHES := comparator vcm_loop startup droop sampling stress
+
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# the levels run with the rails through package and grid, and the routed
+# logic's current from a power run of the same corner, at tt and ss_cold
+SUPPLY_RUNS := $(BUILD)/supply
+
+supply: all
+	for corner in tt ss_cold; do \
+	    signoff sim signoff/adc.toml power --corner $$corner --out $(SUPPLY_RUNS)/power_$$corner && \
+	    CLIPLINE_POWER_RUN=$(CURDIR)/$(SUPPLY_RUNS)/power_$$corner/spec/power/$$corner \
+	        signoff sim signoff/adc.toml supply --corner $$corner --out $(SUPPLY_RUNS)/$$corner || exit 1; \
+	done
 
 signoff: all
 	signoff run signoff/adc.toml

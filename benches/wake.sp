@@ -66,6 +66,15 @@ xadc vinp vinn vref vcm clk start pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 a
 
 xloads d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 pin_loads
 
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* With the supply at 0 V and VREF and the inputs already up, the forward-
+* biased wells and the floating plates left the operating point to
+* ngspice's transient fallback. A 1 Tohm shunt on every node gives it a
+* direct solution. 1 Gohm did too, but moved the codes by 2 LSB.
+.option rshunt=1e12
+
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(pd) v(vdd)
 + v(xadc.xcore.sample) v(inp_s) v(inn_s) v(xadc.xcore.topp) v(xadc.xcore.topn) v(vcm)

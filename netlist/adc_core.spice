@@ -101,7 +101,14 @@ xw_pd       pd_int   vss cparasitic c=30f
 xw_clamp    clamp    vss cparasitic c=20f
 xw_q        q        vss cparasitic c=5f
 xw_qb       qb       vss cparasitic c=5f
-xw_topp_cmp topp     vss cparasitic c=3f
-xw_topn_cmp topn     vss cparasitic c=3f
+
+* top-plate routes
+* The arrays face each other across the channel that holds the comparator,
+* with each switch beside its array's top-plate pin. Each route is about
+* 20 um of 1.64 um TopMetal1 over a grounded Metal4 shield, at 19.3 aF/um2
+* and 52.7 aF/um of fringe on each edge (the kit's extraction rules), so
+* 2.7 fF a side. The macro's extraction replaces it once the macro is drawn.
+xw_topp_route topp vss cparasitic c=2.7f
+xw_topn_route topn vss cparasitic c=2.7f
 
 .ends adc_core
