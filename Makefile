@@ -75,10 +75,14 @@ $(BUILD)/logic/sar_logic_cells.spice: $(FLOW_RESULTS)/6_final.v flow/cells_to_sp
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-netlists: netlist/dac_array.spice
+netlists: netlist/dac_array.spice benches/model_held.sp benches/linearity_held.sp
 
 netlist/dac_array.spice: netlist/dac_array.py
 	$(PYTHON) netlist/dac_array.py
+
+# the back-to-back held-transfer decks of the model and linearity benches
+benches/model_held.sp benches/linearity_held.sp &: benches/held_chain.py
+	$(PYTHON) benches/held_chain.py
 
 # ----------------------------------------------------------------------------
 # Drawn blocks
@@ -134,21 +138,23 @@ aperture: all
 # each block's shortest bench at the four crossings of the supply,
 # temperature and passives ranges that the locked corners leave out
 CROSSINGS        := ss_cold_high_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
-CROSSING_BENCHES := comparator vcm_loop startup droop sampling stress
+CROSSING_BENCHES := comparator vcm_loop startup droop sampling switch_stress
 
 crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 # the levels run with the rails through package and grid, and the routed
-# logic's current from a power run of the same corner, at tt and ss_cold
+# logic's current from a power run at tt, at tt and ss_cold
+# The power bench's logic record does not run at ss_cold, where the
+# comparator's output moves during the supply ramp, before the logic's run
+# pauses for it. The tt record, at 1.2 V, draws about a tenth more charge
+# than the logic would at 1.08 V.
 SUPPLY_RUNS := $(BUILD)/supply
 
 supply: all
-	for corner in tt ss_cold; do \
-	    signoff sim signoff/adc.toml power --corner $$corner --out $(SUPPLY_RUNS)/power_$$corner && \
-	    CLIPLINE_POWER_RUN=$(CURDIR)/$(SUPPLY_RUNS)/power_$$corner/spec/power/$$corner \
-	        signoff sim signoff/adc.toml supply --corner $$corner --out $(SUPPLY_RUNS)/$$corner || exit 1; \
-	done
+	signoff sim signoff/adc.toml power --corner tt --out $(SUPPLY_RUNS)/power_tt
+	CLIPLINE_POWER_RUN=$(CURDIR)/$(SUPPLY_RUNS)/power_tt/spec/power/tt \
+	    signoff sim signoff/adc.toml supply --corner tt,ss_cold -j 2 --out $(SUPPLY_RUNS)/levels
 
 signoff: all
 	signoff run signoff/adc.toml

@@ -1,4 +1,4 @@
-droop  held-plate droop through EMCS conversions of seven DC inputs
+droop  held-plate droop through EMCS conversions of nine DC inputs
 * ----------------------------------------------------------------------------
 * droop.sp  held-plate droop from the first comparison to the last
 * ----------------------------------------------------------------------------
@@ -8,6 +8,7 @@ droop  held-plate droop through EMCS conversions of seven DC inputs
 .include ../netlist/dac_driver.spice
 .include ../netlist/digital_buffer.spice
 .include ../netlist/vcm_buffer.spice
+.include ../netlist/comparator.spice
 .include ../netlist/bias.spice
 
 .param tclk   = 35.714n
@@ -17,6 +18,13 @@ droop  held-plate droop through EMCS conversions of seven DC inputs
 
 .include front_end.spice
 .include ideal_moves.spice
+
+* ----------------------------------------------------------------------------
+* Input, DC
+* ----------------------------------------------------------------------------
+vinput_p inp_source 0 {vicm+vd/2}
+vinput_n inn_source 0 {vicm-vd/2}
+.ic v(topp)={vicm+vd/2} v(topn)={vicm-vd/2}
 
 * ----------------------------------------------------------------------------
 * Sample
@@ -48,7 +56,7 @@ let t_residue = t0 + 13.5*tclk
 let t_last    = t0 + 16*tclk
 let t_stop    = t0 + 16*tclk + 2e-9
 echo "volts first last residue" > droop.txt
-foreach level -0.8913 -0.6 -0.3 0.03 0.3 0.6 0.8913
+foreach level -1.0 -0.8913 -0.6 -0.3 0.03 0.3 0.6 0.8913 1.0
   alterparam vd = $level
   reset
   tran 0.5n $&t_stop 0 2n

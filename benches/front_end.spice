@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* front_end.spice  switches, arrays and drivers converting one DC input
+* front_end.spice  switches, arrays, drivers and comparator of the converter
 * ----------------------------------------------------------------------------
-* Included by the droop, idle and model settling decks, which set the input
-* vd and drive sample_logic and the up and dn lines (upK_logic, dnK_logic)
-* themselves.
+* Included by the droop, idle, model settling and held-transfer decks, which
+* drive the input sources (inp_source, inn_source), sample_logic,
+* comp_clk_logic and the up and dn lines (upK_logic, dnK_logic) themselves.
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -24,28 +24,27 @@ xw_vcm     vcm 0 cparasitic c=60f
 .nodeset v(vcm)={vref/2}
 
 * ----------------------------------------------------------------------------
-* Input, DC, 200 ohm a side
+* Input, 200 ohm a side
 * ----------------------------------------------------------------------------
-vinput_p inp_source 0 {vicm+vd/2}
-vinput_n inn_source 0 {vicm-vd/2}
 rinput_p inp_source vinp 200
 rinput_n inn_source vinn 200
 xw_inp   vinp 0 cparasitic c=20f
 xw_inn   vinn 0 cparasitic c=20f
 
 * ----------------------------------------------------------------------------
-* Clamp off, plates at the input
+* Clamp off
 * ----------------------------------------------------------------------------
 vclamp  clamp_logic  0 0
-.ic v(topp)={vicm+vd/2} v(topn)={vicm-vd/2}
 
 * ----------------------------------------------------------------------------
 * Logic-to-analog buffers
 * ----------------------------------------------------------------------------
-xbuffer_sample sample_logic sample vdd 0 digital_buffer
-xbuffer_clamp  clamp_logic  clamp  vdd 0 digital_buffer
-xw_sample      sample 0 cparasitic c=20f
-xw_clamp       clamp  0 cparasitic c=20f
+xbuffer_sample   sample_logic   sample   vdd 0 digital_buffer
+xbuffer_clamp    clamp_logic    clamp    vdd 0 digital_buffer
+xbuffer_comp_clk comp_clk_logic comp_clk vdd 0 digital_buffer
+xw_sample        sample   0 cparasitic c=20f
+xw_clamp         clamp    0 cparasitic c=20f
+xw_comp_clk      comp_clk 0 cparasitic c=15f
 
 xbuffer_up8 up8_logic up8 vdd 0 digital_buffer
 xbuffer_up7 up7_logic up7 vdd 0 digital_buffer
@@ -85,6 +84,15 @@ xdriver2 up2 dn2 bp2 bn2 vref vcm vdd 0 dac_driver units=4
 xdriver1 up1 dn1 bp1 bn1 vref vcm vdd 0 dac_driver units=2
 xdriver0 up0 dn0 bp0 bn0 vref vcm vdd 0 dac_driver units=1
 
-* comparator input and its wiring, estimated
-xw_comparator_p topp 0 cparasitic c=18f
-xw_comparator_n topn 0 cparasitic c=18f
+* ----------------------------------------------------------------------------
+* Comparator
+* ----------------------------------------------------------------------------
+* Its outputs drive nothing here but their estimated wiring, as in the
+* converter, where the logic senses q through a bridge.
+xcomparator topp topn comp_clk q qb vdd 0 comparator
+xw_q        q    0 cparasitic c=5f
+xw_qb       qb   0 cparasitic c=5f
+
+* top-plate wiring to the comparator, estimated as in the converter's core
+xw_topp topp 0 cparasitic c=2.7f
+xw_topn topn 0 cparasitic c=2.7f

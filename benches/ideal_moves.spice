@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ideal_moves.spice  EMCS moves of one conversion, ideal decisions
+* ideal_moves.spice  comparator clock and EMCS moves of one conversion
 * ----------------------------------------------------------------------------
 * Included after front_end.spice by the droop and idle decks, which set tclk,
 * tlogic and t0.
@@ -26,6 +26,24 @@
 .param d2 = {r2 > 0 ? 1 : 0}
 .param r1 = {r2 - (2*d2-1)*vref/256}
 .param d1 = {r1 > 0 ? 1 : 0}
+
+* ----------------------------------------------------------------------------
+* Comparator clock
+* ----------------------------------------------------------------------------
+* High in the high phase of cycles 3 to 12, tlogic after the clock edge.
+.param tc3  = {t0+3*tclk+tlogic}
+.param high = {tclk/2}
+vcompare comp_clk_logic 0 pwl(0 0
++ {tc3+0*tclk} 0 {tc3+0*tclk+100p} {vdd} {tc3+0*tclk+high} {vdd} {tc3+0*tclk+high+100p} 0
++ {tc3+1*tclk} 0 {tc3+1*tclk+100p} {vdd} {tc3+1*tclk+high} {vdd} {tc3+1*tclk+high+100p} 0
++ {tc3+2*tclk} 0 {tc3+2*tclk+100p} {vdd} {tc3+2*tclk+high} {vdd} {tc3+2*tclk+high+100p} 0
++ {tc3+3*tclk} 0 {tc3+3*tclk+100p} {vdd} {tc3+3*tclk+high} {vdd} {tc3+3*tclk+high+100p} 0
++ {tc3+4*tclk} 0 {tc3+4*tclk+100p} {vdd} {tc3+4*tclk+high} {vdd} {tc3+4*tclk+high+100p} 0
++ {tc3+5*tclk} 0 {tc3+5*tclk+100p} {vdd} {tc3+5*tclk+high} {vdd} {tc3+5*tclk+high+100p} 0
++ {tc3+6*tclk} 0 {tc3+6*tclk+100p} {vdd} {tc3+6*tclk+high} {vdd} {tc3+6*tclk+high+100p} 0
++ {tc3+7*tclk} 0 {tc3+7*tclk+100p} {vdd} {tc3+7*tclk+high} {vdd} {tc3+7*tclk+high+100p} 0
++ {tc3+8*tclk} 0 {tc3+8*tclk+100p} {vdd} {tc3+8*tclk+high} {vdd} {tc3+8*tclk+high+100p} 0
++ {tc3+9*tclk} 0 {tc3+9*tclk+100p} {vdd} {tc3+9*tclk+high} {vdd} {tc3+9*tclk+high+100p} 0)
 
 * ----------------------------------------------------------------------------
 * EMCS moves of one conversion, one pair a cycle

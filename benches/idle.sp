@@ -8,6 +8,7 @@ idle  held sample after a 100 us idle against one without
 .include ../netlist/dac_driver.spice
 .include ../netlist/digital_buffer.spice
 .include ../netlist/vcm_buffer.spice
+.include ../netlist/comparator.spice
 .include ../netlist/bias.spice
 
 .param tclk   = 35.714n
@@ -19,6 +20,13 @@ idle  held sample after a 100 us idle against one without
 
 .include front_end.spice
 .include ideal_moves.spice
+
+* ----------------------------------------------------------------------------
+* Input, DC
+* ----------------------------------------------------------------------------
+vinput_p inp_source 0 {vicm+vd/2}
+vinput_n inn_source 0 {vicm-vd/2}
+.ic v(topp)={vicm+vd/2} v(topn)={vicm-vd/2}
 
 * ----------------------------------------------------------------------------
 * Sample

@@ -8,7 +8,7 @@ import argparse
 import pathlib
 import sys
 
-from clipline import levels, modelrun, records
+from clipline import held, levels, modelrun, records
 from clipline.command import environment, prepared, report, run_decks
 from model import parameters
 
@@ -28,21 +28,30 @@ def measure(jobs):
     for name, seconds in run_decks(folder, decks, jobs).items():
         print(f"run {name}: {seconds:.0f} s of CPU")
 
-    table = records.read_table(folder / "levels.txt", ["ready", "xadc.xcore.sample", "inp_s", "inn_s", *levels.BIT_COLUMNS])
+    columns = ["ready", "xadc.xcore.sample", "inp_s", "inn_s", *levels.BIT_COLUMNS, *levels.HELD_COLUMNS]
+    table = records.read_table(folder / "levels.txt", columns)
     found, points = levels.figures(table, vdd, LEVELS)
+    transistors = [volts for _, volts in sorted(levels.held_samples(table, vdd))]
 
     # the model, noise off, on the inputs that the switches held
     values = parameters.from_runs(folder, vref, noise=False)
     parameter_file = folder / "model_parameters.txt"
     parameters.write(parameter_file, values, f"the block runs of the levels bench at {environment('SIGNOFF_CORNER')}")
     (folder / "model_levels.txt").write_text("".join(f"{volts:.9f}\n" for volts, _ in points))
-    codes = modelrun.convert(folder, modelrun.icarus(folder), parameter_file, "model_levels", "levels",
-                             {"levels": folder / "model_levels.txt"})
+    settings = {"levels": folder / "model_levels.txt", "held": folder / "model_held_levels.txt"}
+    codes = modelrun.convert(folder, modelrun.icarus(folder), parameter_file, "model_levels", "levels", settings)
     if len(codes) != LEVELS:
         raise modelrun.RecordError(f"the model converted {len(codes)} levels, not {LEVELS}")
     for index, code in enumerate(codes):
         found[f"model_level{index}_code"] = code
     found["model_error_lsb"] = max(abs(model - code) for model, (_, code) in zip(codes, points))
+
+    # held samples at the first comparison, the model's against the transistors'
+    model_held = held.read_values(folder / "model_held_levels.txt", LEVELS)
+    for index, (ours, theirs) in enumerate(zip(model_held, transistors)):
+        found[f"held{index}_mv"] = 1e3 * theirs
+        found[f"model_held{index}_mv"] = 1e3 * ours
+    found["held_error_lsb"] = levels.held_error_lsb(model_held, transistors)
     return found
 
 

@@ -11,7 +11,9 @@ clipline levels: eight DC levels across +-0.9 FS on the whole converter
 .include ../netlist/adc.spice
 .include pin_loads.spice
 
-.param vref=1.0 vicm=0.5 vdd=1.2
+* vdd, vref and vicm come from the corner's header. A .param of them here
+* would override the header, and the converter would run at 1.2 V and 0.5 V
+* at every corner.
 .param tclk=35.714n
 .param t1=1.357u
 
@@ -71,14 +73,22 @@ xadc vinp vinn vref vcm clk start pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 a
 xloads d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 pin_loads
 
 xw_vcm_pin vcm 0 cparasitic c=20f
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The top plates and the comparator clock give the held sample at each
+* first comparison.
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready)
 + v(xadc.xcore.sample) v(inp_s) v(inn_s)
++ v(xadc.xcore.comp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn)
 tran 1n 5.1u
 linearize v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(xadc.xcore.sample) v(inp_s) v(inn_s)
++ v(xadc.xcore.comp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn)
 set wr_singlescale
 set wr_vecnames
 wrdata levels.txt v(ready) v(xadc.xcore.sample) v(inp_s) v(inn_s) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xadc.xcore.comp_clk) v(xadc.xcore.topp) v(xadc.xcore.topn)
 .endc
 
 .end

@@ -18,25 +18,30 @@ SAMPLES = 72000
 LOW_V = -1.02
 HIGH_V = 1.02
 
+# positive inputs of the short held-transfer deck (linearity_held.sp)
+HELD_INPUTS = 2
+
 
 def measure():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vref = float(environment("SIGNOFF_VREF"))
-    values, spent = modelrun.block_parameters(folder, header, netlist, vref, 1, names=["model_settling", "model_array"],
-                                         reader=parameters.ratio_values)
+    values, spent = modelrun.block_parameters(folder, header, netlist, vref, 1,
+                                              names=["linearity_held", "model_settling", "model_array"],
+                                              reader=lambda where, volts: parameters.linearity_values(where, volts, HELD_INPUTS))
     for name, seconds in spent.items():
         print(f"run {name}: {seconds:.0f} s of CPU")
     parameter_file = folder / "model_parameters.txt"
     parameters.write(parameter_file, values,
-                     f"the array and settling runs of the linearity bench at {environment('SIGNOFF_CORNER')}, "
-                     f"seed {environment('SIGNOFF_SEED')}, ideal comparator and front end")
+                     f"the held-transfer, array and settling runs of the linearity bench at "
+                     f"{environment('SIGNOFF_CORNER')}, seed {environment('SIGNOFF_SEED')}, ideal comparator")
     codes = modelrun.convert(folder, modelrun.verilated(), parameter_file, "ramp", "ramp",
                              {"samples": SAMPLES, "low": LOW_V, "high": HIGH_V})
     if len(codes) != SAMPLES:
         raise modelrun.RecordError(f"the model wrote {len(codes)} codes, not {SAMPLES}")
     dnl, inl = histogram.linearity(numpy.array(codes))
-    print("comparator noise off, ideal front end: the array's mismatch and settling alone")
+    print(f"comparator noise off, ideal comparator: the array's mismatch and settling, and the switches' held "
+          f"transfer and droop from {HELD_INPUTS} positive inputs, mirrored")
     return {
         "inl_lsb": abs(histogram.worst(inl)),
         "dnl_lsb": abs(histogram.worst(dnl)),

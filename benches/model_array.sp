@@ -30,8 +30,8 @@ rinput_n inn_source vinn 200
 xswitch_p vinp topp sample clamp vdd 0 sample_switch
 xswitch_n vinn topn sample clamp vdd 0 sample_switch
 xcomparator topp topn comp_clk q qb vdd 0 comparator
-xw_topp topp 0 cparasitic c=3f
-xw_topn topn 0 cparasitic c=3f
+xw_topp topp 0 cparasitic c=2.7f
+xw_topn topn 0 cparasitic c=2.7f
 
 * ----------------------------------------------------------------------------
 * Plate drives, 50 Ohm from their rest levels

@@ -24,9 +24,15 @@ model_settling  DAC residual at each comparison edge after a move
 * is one long hold in which the pairs move one at a time.
 vsample sample_logic 0 0
 
-* comparator in reset, for its input capacitance
-vcompare comp_clk 0 0
-xcomparator topp topn comp_clk q qb vdd 0 comparator
+* comparator held in reset, so that its kickback stays out of the readings
+vcompare comp_clk_logic 0 0
+
+* ----------------------------------------------------------------------------
+* Input, DC
+* ----------------------------------------------------------------------------
+vinput_p inp_source 0 {vicm+vd/2}
+vinput_n inn_source 0 {vicm-vd/2}
+.ic v(topp)={vicm+vd/2} v(topn)={vicm-vd/2}
 
 * ----------------------------------------------------------------------------
 * Moves

@@ -9,6 +9,7 @@ sampling  bootstrapped switches into both DAC arrays, 64 coherent samples
 .include ../netlist/digital_buffer.spice
 .include ../netlist/vcm_buffer.spice
 .include ../netlist/bias.spice
+.include ../netlist/comparator.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -68,9 +69,20 @@ xdriver2 0 0 bp2 bn2 vref vcm vdd 0 dac_driver units=4
 xdriver1 0 0 bp1 bn1 vref vcm vdd 0 dac_driver units=2
 xdriver0 0 0 bp0 bn0 vref vcm vdd 0 dac_driver units=1
 
-* comparator input and its wiring, estimated
-xw_comparator_p topp 0 cparasitic c=18f
-xw_comparator_n topn 0 cparasitic c=18f
+* comparator, clocked at 28 MHz
+* Its rising edges come 1 ns after each held sample is read, at the first
+* comparison, so that its kickback stays out of the reading. Its outputs
+* drive their estimated wiring, as in the converter.
+vcompare comp_clk_logic 0 pulse(0 {vdd} 1007.95n 100p 100p 17.757n 35.7142857n)
+xbuffer_comp_clk comp_clk_logic comp_clk vdd 0 digital_buffer
+xw_comp_clk comp_clk 0 cparasitic c=15f
+xcomparator topp topn comp_clk q qb vdd 0 comparator
+xw_q  q  0 cparasitic c=5f
+xw_qb qb 0 cparasitic c=5f
+
+* top-plate wiring to the comparator, estimated as in the converter's core
+xw_topp topp 0 cparasitic c=2.7f
+xw_topn topn 0 cparasitic c=2.7f
 
 * ----------------------------------------------------------------------------
 * Run
@@ -83,10 +95,10 @@ xw_comparator_n topn 0 cparasitic c=18f
 save vinp vinn topp topn sample vdd
 + xswitch_p.gate xswitch_p.boost_top xswitch_p.boost_bottom xswitch_p.gate_drive
 + xswitch_p.discharge xswitch_p.sample_b xswitch_p.sample_late xswitch_p.bottom_hold
-+ xswitch_p.hold_mid xswitch_p.late_b xswitch_p.late_foot
++ xswitch_p.hold_mid xswitch_p.late_b xswitch_p.late_foot xswitch_p.cascode_mid
 + xswitch_n.gate xswitch_n.boost_top xswitch_n.boost_bottom xswitch_n.gate_drive
 + xswitch_n.discharge xswitch_n.sample_b xswitch_n.sample_late xswitch_n.bottom_hold
-+ xswitch_n.hold_mid xswitch_n.late_b xswitch_n.late_foot
++ xswitch_n.hold_mid xswitch_n.late_b xswitch_n.late_foot xswitch_n.cascode_mid
 tran 4n 32.51u
 
 * held samples
@@ -135,6 +147,7 @@ foreach side p n
   let hold_mid    = v(xswitch_{$side}.hold_mid)
   let late_b      = v(xswitch_{$side}.late_b)
   let late_foot   = v(xswitch_{$side}.late_foot)
+  let cascode_mid = v(xswitch_{$side}.cascode_mid)
   let sample_in   = v(sample)
   let supply      = v(vdd)
 
@@ -157,7 +170,9 @@ foreach side p n
   let oxide = pmax(oxide, terminals(vin,         gate,        boost_bot))
   let oxide = pmax(oxide, terminals(gate_drive,  sample_in,   supply))
   let oxide = pmax(oxide, terminals(gate_drive,  sample_in,   boost_bot))
-  let oxide = pmax(oxide, terminals(gate,        supply,      discharge))
+  let oxide = pmax(oxide, terminals(gate,        gate,        cascode_mid))
+  let oxide = pmax(oxide, terminals(gate,        supply,      cascode_mid))
+  let oxide = pmax(oxide, terminals(cascode_mid, supply,      discharge))
   let oxide = pmax(oxide, terminals(discharge,   sample_b,    vss))
   let oxide = pmax(oxide, terminals(discharge,   sample_b,    supply))
 
@@ -180,7 +195,9 @@ foreach side p n
   let bulk = pmax(bulk, to_bulk(vin,         gate,        boost_bot, vss))
   let bulk = pmax(bulk, to_bulk(gate_drive,  sample_in,   supply,    supply))
   let bulk = pmax(bulk, to_bulk(gate_drive,  sample_in,   boost_bot, vss))
-  let bulk = pmax(bulk, to_bulk(gate,        supply,      discharge, vss))
+  let bulk = pmax(bulk, to_bulk(gate,        gate,        cascode_mid, vss))
+  let bulk = pmax(bulk, to_bulk(gate,        supply,      cascode_mid, vss))
+  let bulk = pmax(bulk, to_bulk(cascode_mid, supply,      discharge, vss))
   let bulk = pmax(bulk, to_bulk(discharge,   sample_b,    vss,       vss))
   let bulk = pmax(bulk, to_bulk(discharge,   sample_b,    supply,    supply))
 end

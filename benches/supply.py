@@ -27,7 +27,9 @@ def measure():
     if not power_run:
         raise BenchError("CLIPLINE_POWER_RUN is not set: run the bench through 'make supply'")
     record = records.read_table(pathlib.Path(power_run) / "logic_converting.txt", [supply.SUPPLY])
-    points = supply.replay(record, TCLK_S, STOP_S)
+    # 2 uA keeps each clock edge's charge and lets ngspice step past the
+    # flat stretches, which 50 ps points would not
+    points = supply.simplified(supply.replay(record, TCLK_S, STOP_S), 2e-6)
     values = "\n".join(f"+ {when:.6e} {amperes:.6e}" for when, amperes in points)
     (folder / "logic_current.spice").write_text(
         f"* the routed logic's supply current, from {power_run}\nilogic vdd vss pwl(\n{values})\n")

@@ -17,9 +17,11 @@ clipline supply: eight DC levels with the rails through package and grid
 * Rails, package and grid
 * ----------------------------------------------------------------------------
 * Each rail has one bond wire and package trace (0.3 ohm, 1.5 nH) to a pad,
-* 200 pF of the chip's own decoupling with 0.5 ohm of series resistance
+* 200 pF of the chip's own decoupling with 2 ohm of series resistance
 * across the pads, and 2 ohm of grid from the pad to the macro's pin. With
-* rail = 0 the same elements are 1 mOhm and 1 pH.
+* rail = 0 the same elements are 1 mOhm and 1 pH. With 0.5 ohm of series
+* resistance the package rang at about 200 MHz after every clock edge and
+* the run took more than 40 minutes.
 vboard vdd_board 0 pwl(0 0 100n {vdd})
 
 rpackage_vdd vdd_board    vdd_package {0.3*rail+1m}
@@ -28,7 +30,7 @@ rpackage_vss 0            vss_package {0.3*rail+1m}
 lpackage_vss vss_package  vss_pad     {1.5n*rail+1p}
 
 cchip        vdd_pad      chip_decap  200p
-rchip        chip_decap   vss_pad     0.5
+rchip        chip_decap   vss_pad     2
 
 rgrid_vdd    vdd_pad      vdd         {2*rail+1m}
 rgrid_vss    vss_pad      vss         {2*rail+1m}

@@ -15,7 +15,7 @@ from . import LSB_V, RecordError, held, levels, records, spectrum
 
 SAMPLES = 64
 TONE_CYCLES = 31
-DROOP_INPUTS = 7
+DROOP_INPUTS = 9
 IDLE_INPUTS = 2
 
 

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # held.py  droop and idle error of held top-plate samples
 # ----------------------------------------------------------------------------
+import math
+import pathlib
+
 from . import LSB_V, RecordError, records
 
 # The top-plate parasitic shrinks every step, by up to the specification's
@@ -34,3 +37,25 @@ def worst_change(rows):
             raise RecordError(f"the conversion of {volts} V left {residue * 1e3:.2f} mV, so its plates did not converge")
     volts, earlier, later, _ = max(rows, key=lambda row: abs(row[2] - row[1]))
     return abs(later - earlier) / LSB_V, volts
+
+
+def read_values(path, count):
+    """Exactly count numbers, one a line, all finite (the model's held samples)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text()
+    if text and not text.endswith("\n"):
+        raise RecordError(f"{path} ends in a partial line")
+    values = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        try:
+            value = float(line)
+        except ValueError:
+            raise RecordError(f"{path} line {number} is not a number: '{line}'") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path} line {number} is not finite")
+        values.append(value)
+    if len(values) != count:
+        raise RecordError(f"{path} holds {len(values)} values, not {count}")
+    return values

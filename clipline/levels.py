@@ -8,6 +8,11 @@ from . import BITS, LSB_V, RecordError
 CODE_DELAY_S = 5e-9
 BIT_COLUMNS = [f"d{bit}" for bit in range(BITS - 1, -1, -1)]
 
+# The held sample is read this long before the first comparison's clock
+# edge, so that the record's 1 ns grid keeps the comparator's kickback out.
+HELD_LEAD_S = 1e-9
+HELD_COLUMNS = ["xadc.xcore.comp_clk", "xadc.xcore.topp", "xadc.xcore.topn"]
+
 
 def rising_edges(times, values, threshold):
     edges = []
@@ -62,6 +67,32 @@ def timed_conversions(table, vdd, sample_column="xadc.xcore.sample"):
             code = 2 * code + (level > half)
         found.append((edge, held, code))
     return found
+
+
+def held_samples(table, vdd, sample_column="xadc.xcore.sample"):
+    """(input volts, held volts) for every READY rise, the held top-plate difference read just before the first comparison."""
+    times, half = table["time"], vdd / 2
+    openings = falling_edges(times, table[sample_column], half)
+    clocks = rising_edges(times, table["xadc.xcore.comp_clk"], half)
+    found = []
+    for edge, volts, _ in timed_conversions(table, vdd, sample_column):
+        opened = [when for when in openings if when < edge][-1]
+        compared = [when for when in clocks if opened < when < edge]
+        if not compared:
+            raise RecordError(f"no comparison between the opening at {opened * 1e9:.1f} ns and READY")
+        at = compared[0] - HELD_LEAD_S
+        if at <= opened:
+            raise RecordError(f"the first comparison at {compared[0] * 1e9:.1f} ns follows the opening too closely")
+        held = value_at(times, table["xadc.xcore.topp"], at) - value_at(times, table["xadc.xcore.topn"], at)
+        found.append((volts, held))
+    return found
+
+
+def held_error_lsb(model, transistors):
+    """Largest |model - transistors| of two equally long lists of held samples, in LSB."""
+    if not transistors or len(model) != len(transistors):
+        raise RecordError(f"{len(model)} held samples of the model against {len(transistors)} of the transistors")
+    return max(abs(ours - theirs) for ours, theirs in zip(model, transistors)) / LSB_V
 
 
 def endpoint_errors(points):

@@ -15,20 +15,24 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ["model/model_bench.sv", "model/sar_adc.sv", "rtl/sar_logic.sv", "rtl/clock_gate.sv"]
 VERILATED = ROOT / "build/model/model_sim"
 
-# block runs of the model, longest first; True where the run needs the kit's standard cells
+# block runs, longest first; True where the run needs the kit's standard cells
 BLOCKS = {
-    "droop": ("benches/droop.sp", False),
+    "model_held": ("benches/model_held.sp", False),
+    "linearity_held": ("benches/linearity_held.sp", False),
     "model_settling": ("benches/model_settling.sp", True),
     "comparator": ("benches/comparator.sp", False),
     "model_offset": ("benches/model_offset.sp", False),
     "model_array": ("benches/model_array.sp", False),
 }
 
+# the model and levels benches' runs
+MODEL_BLOCKS = ["model_held", "model_settling", "comparator", "model_offset", "model_array"]
+
 
 def block_decks(folder, header, netlist, names=None):
-    """Write the decks of the named block runs (all by default) into folder; {name: deck path}."""
+    """Write the decks of the named block runs (the model's by default) into folder; {name: deck path}."""
     decks = {}
-    for name in list(BLOCKS) if names is None else names:
+    for name in MODEL_BLOCKS if names is None else names:
         deck, cells = BLOCKS[name]
         decks[name] = prepared(ROOT / deck, folder, header, netlist, [kit_cells()] if cells else [])
     return decks

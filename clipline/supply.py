@@ -4,6 +4,7 @@
 """The logic's replayed supply current, and the comparator input moved by the rails."""
 
 import bisect
+import math
 
 from . import LSB_V, RecordError, levels
 
@@ -32,6 +33,37 @@ def binned(times, values, start, stop, step):
         area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
         means.append(area / step)
     return means
+
+
+def simplified(points, tolerance):
+    """Fewer PWL points that stay within tolerance of every given point.
+
+    Each segment starts at a kept point and grows while one slope still
+    passes within tolerance of all its points, so that the flat stretches
+    between clock edges shrink to two points and the simulator takes long
+    steps there.
+    """
+    if len(points) < 3:
+        return list(points)
+    kept = [points[0]]
+    anchor_time, anchor_value = points[0]
+    low, high = -math.inf, math.inf
+    last = points[1]
+    for when, value in points[1:]:
+        span = when - anchor_time
+        new_low = max(low, (value - tolerance - anchor_value) / span)
+        new_high = min(high, (value + tolerance - anchor_value) / span)
+        if new_low > new_high:
+            slope = (low + high) / 2
+            anchor_time, anchor_value = last[0], anchor_value + slope * (last[0] - anchor_time)
+            kept.append((anchor_time, anchor_value))
+            span = when - anchor_time
+            new_low = (value - tolerance - anchor_value) / span
+            new_high = (value + tolerance - anchor_value) / span
+        low, high, last = new_low, new_high, (when, value)
+    slope = (low + high) / 2
+    kept.append((last[0], anchor_value + slope * (last[0] - anchor_time)))
+    return kept
 
 
 def replay(table, tclk, stop, step=50e-12):

@@ -235,6 +235,72 @@ solver let the operating point converge, to the same held sample within
 point with the Vcm buffer and bias awake, now set Vcm to half the reference
 as a guess for the operating point only.
 
+3.12 Switch stress at the over-range crossing
+---------------------------------------------
+
+The switch_stress row read a -1 dBFS tone at each corner's own common mode.
+The switch_stress bench drives a tone 10 % beyond full scale (0.55 V a side)
+at 0.55 V common mode and 1.32 V at every corner's process and temperature.
+On the first switch it read 1.531 V at ss, -40 C, 1.32 V (bench
+switch_stress, ss_cold with the row's supply and common mode, adc
+configuration, development run). The worst pair was not the cascode
+(1.473 V) but the input device: at the hold the boost capacitor's bottom
+plate was grounded before the gate fell, and the boost pass device stops
+conducting about a threshold above VDD, so the gate stood that far above
+the grounded plate. A stronger pull-down alone did not help: at 4 um it
+loaded sample_b (1.516 V), and at 1 um the gate fell too slowly
+(1.572 V). The gate now falls through a diode-connected device in parallel
+with an upper cascode, over a lower cascode and a 2 um pull-down, and the
+sample_b inverter is twice as wide, so the discharge starts ahead of the
+plate. The worst pair is then the boost pass device's gate to source,
+1.485 V at ss_cold on the schematic (1.415 V at tt, 1.397 V at ff_hot).
+The wider inverter cost sampled SFDR, from 90.5 to 81.7 dB at tt and from
+92.2 to 83.2 dB at ff_hot (bench sampling, schematic switch, development
+runs), well above the specification's 68 dB.
+
+3.13 Droop at the ends of the input range
+-----------------------------------------
+
+The droop deck now converts nine inputs, out to +-1.0 V, where the low
+input lies 50 mV below ground at 0.45 V common mode. At ff_hot it reads
+1.25 LSB at -1.0 V against the own row's 0.5 LSB, and 0.218 LSB at
++-0.8913 V (bench droop, ff_hot, adc configuration, development run). The
+cause is the open main switch, whose source (the input) falls below its
+grounded gate while the plate converges to about 0.44 V. Three remedies
+were tried on the switch in scratch decks at ff_hot and -1.0 V:
+
+* two main switches in series with the middle node pulled towards VDD
+  while open;
+* the same with the middle node pulled towards ground;
+* stacked power-down clamps in place of the single clamp.
+
+With the middle held, both plates tracked a reference switch whose gate
+was held at -0.3 V to within 0.02 mV up to the last comparison, so the
+series switch cures the leak during the conversion. The droop deck still
+read 1.1 to 1.4 mV with it, because it takes its second reading after every
+pair has returned to Vcm. That return puts the low plate back near
+-0.056 V for about 2.5 cycles, and the held middle node then leaks into
+it, a phase that a real conversion never reaches before it samples again.
+The series switch also needs about six more devices, a 20 um boost
+capacitor and gives 193 to 349 ohm at ss_cold, so it was not adopted. The
+row stays open at ff_hot in signoff/pending with its best figure, until
+the deck reads the held charge at the last comparison and the series
+switch is drawn.
+
+3.14 Drawn switch
+-----------------
+
+The first layout ran the sample and sample_b tracks side by side, with
+12 fF between them, and every rising edge of sample kicked sample_b to
+1.58 V, past the 1.5 V of the switch's own row. One free track now lies
+between neighbours, with sample between static tracks, and the row reads
+1.45 V (configuration sample_switch, development run). A long gate track
+from the pass devices to the main switch first gave a sampled SFDR of
+70.4 and 72.7 dB at ss_cold and ff_hot with the extracted switch; with
+every device on the boosted gate beside the main switch it reads 74.1 dB
+at both (bench sampling, development runs with the switch's extraction),
+against 81.3 and 83.2 dB on the schematic.
+
 4. Converter and benches
 ========================
 
@@ -408,6 +474,26 @@ ngspice's default Sparse 1.3 solver, against 3 minutes at tt. The first
 60 ns of the deck took 33 s with KLU and more than 150 s with Sparse 1.3,
 with the same delays at tt to 0.1 ps, so the deck selects KLU.
 
+4.8 Operating point of the wake deck
+-----------------------------------
+
+Section 4.1 left the levels and wake decks to ngspice's transient
+fallback at time zero, where the supply is at 0 V while VREF and the
+inputs are already up. An operating-point run of the wake deck alone at tt
+shows why Newton's method fails there: VREF forward-biases the drivers'
+PMOS wells into the unpowered VDD (VREF settles at 0.876 V behind its
+50 Ohm), and the floating plates and latch nodes have no path to ground.
+Gmin and source stepping both failed. A shunt of 1 Gohm on every node
+(``.option rshunt``) let the operating point converge directly, but
+moved the wake bench's codes at tt from 200 to 202, so that value was
+dropped. With 1 Tohm the operating point converges directly too, the log
+holds no "Transient op" line, and the codes are those of the fallback
+(first and settled code 200 at tt, ss_cold and ff_hot, bench wake,
+development runs, adc configuration). The lowest top-plate voltage during
+the supply ramp moves with the start, from -0.031 to -0.053 V at tt,
+inside the 0.1 V of the own row top_plate_excursion (-0.030 V at ss_cold
+and -0.036 V at ff_hot).
+
 5. DAC unit array layout
 ========================
 
@@ -441,8 +527,8 @@ falls to 17.4 fF but the DNL rises from 0.012 to 0.29 LSB, since every
 group's tracks then reach the top plate; slots in the shield under the
 gaps between columns, where no track runs, give 39.4 fF at the same DNL;
 dropping the dummy ring's TopMetal1 strap under the header gives 42.7 fF;
-the header one pitch higher, beyond the ring, 50.8 fF. The shield stays
-whole. With the switch, the comparator and their wiring the converter's
+the header one pitch higher, beyond the ring, 50.8 fF. The shield stayed
+whole in the first cut; section 5.6 cuts the parasitic at the shield. With the switch, the comparator and their wiring the converter's
 gain error reads 1.67 % at tt and ss_cold and 1.89 % at ff_hot (development
 runs of the levels bench, adc configuration, extracted array), inside the
 2 % of the specification; at ff_hot the two end codes lie one code further
@@ -502,6 +588,44 @@ the array runs without the density rules (the configuration does not set
 ``density``, since the array is not a finished tile), so neither is
 checked. Both must be met where the array is placed in the macro, by fill
 exclusion and slits of the shield plane.
+
+5.6 Top-plate parasitic cut at the shield
+-----------------------------------------
+
+With the front end drawn the gain error must keep a margin to the
+specification's 2 %, aiming at 1.5 % at every corner, and the top plate's
+parasitic is its largest term. Three changes were tried on the array, each
+extracted by the dac_array bench of signoff/dac_array.toml at tt and
+ff_hot (development runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Top-plate parasitic (fF)
+     - Layout DNL at tt / ff_hot (LSB)
+   * - shield whole, the first cut
+     - 44.4
+     - 0.012 / 0.013
+   * - 0.4 um slots in the Metal4 shield under the 33 column gaps, where
+       no track runs
+     - 39.3
+     - 0.012 / 0.013
+   * - and the dummy row under the top-plate header reduced to its Metal5
+       plate, with no MIM, TopVia1 or TopMetal1 strap under the header
+     - 35.6
+     - 0.013 / 0.014
+   * - and the Metal5 plates of that row dropped as well
+     - 35.1
+     - 0.015 / 0.015
+
+The second change is kept. The third gains 0.5 fF, leaves the units of the
+top row without their outer neighbour and leaves the row's Via4 ties
+without a plate, so it was not kept. The dummies of the other three sides
+keep their MIM and their TopMetal1 straps. The slots are drawn as openings
+of the shield. Rule Slt.i counts the slit layer (Metal4 datatype 24) on
+drawn metal, not openings, so the slit density of the shield is still to
+be met where the array is placed in the macro (section 5.5).
 
 6. Real-number model
 ====================
@@ -602,3 +726,63 @@ front-end deck samples once, from an operating point with the boost
 capacitors fully charged, while the converter samples back to back with
 11 cycles to recharge them, which is the likely cause and was not tested.
 The row holds with no margin at ss_cold and ff_hot.
+
+
+6.8 The levels deck ran away from its corner
+--------------------------------------------
+
+The levels deck carried a line ``.param vref=1.0 vicm=0.5 vdd=1.2`` after
+the header. signoff drops such lines from plain decks, but the levels bench
+writes its deck itself, so at ss_cold and ff_hot the converter ran at
+1.2 V and 0.5 V common mode while the model's front-end runs used the
+corner's values. The level-0 input read 0.05 V at ss_cold, where the
+corner's 0.55 V common mode gives 0.10 V. The line is gone, and the deck
+says why. With the corner's values the converter at ss_cold holds 0.99921
+of a 0.9 V input, against 0.99924 in the single-sample deck, so the
+0.99839 of section 6.7 came from this fault, and every earlier levels
+figure at ss_cold and ff_hot (levels error, gain error, model agreement)
+was taken at 1.2 V. The wake and aperture benches are plain decks, so
+signoff's own values held there (the wake run at ss_cold averages 1.070 V
+of supply).
+
+6.9 The model's held sample taken back to back
+----------------------------------------------
+
+The model's held transfer now comes from model_held.sp, which converts
+seven inputs (-1.0, -0.8913, -0.6, 0.03, 0.6, 0.8913 and +1.0 V) back to
+back in one transient with the comparator clocked, each conversion after
+one of the previous input, read at its first comparison and at cycle 16.
+It is typed out by benches/held_chain.py. Between conversions it keeps a
+gap of two cycles that the converter does not have, so that the last
+reading is clean. A conversion's held sample moves by about -5.4e-5 of
+the input step from the one before it, about 0.03 LSB for a 1 V step, and
+a start from the operating point with the plates at the input matches a
+predecessor of the same input to within 10 uV. The model has no term for
+that memory, which on a near-Nyquist tone, with steps of about 2 V between
+samples, is worth about 0.1 LSB.
+
+The levels bench reads the transistors' held sample 1 ns before the first
+comparison clock and the model writes its own, and held_error_lsb is the
+largest difference: 0.026, 0.012 and 0.037 LSB at tt, ss_cold and ff_hot
+(bench levels, development runs, adc configuration, schematic switch and
+comparator). At ss_cold the model still reads 45 and 978 for the end levels
+where the transistors read 44 and 979, so model_agreement stays at its
+1 LSB there, and the difference lies after the sample (array ratios,
+settling or decision). It was not traced.
+
+6.10 Linearity with the corner's front end
+------------------------------------------
+
+The linearity bench runs linearity_held.sp for each seed: +0.6 V and then
++1.0 V back to back, every pair moved to its final state at once, the
+pairs returned in cycle 13 and the comparator held in reset. The model
+mirrors the two points through zero. It leaves out the negative inputs,
+a point between 0.6 and 1.0 V (the droop is interpolated linearly there,
+which overstates it near 0.9 V, so INL and DNL err high), the comparator's
+kickback (at most 21 uV at ff_hot) and the sequential moves (moving at
+once reads 11 % more droop at ff_hot). A first version returned the pairs
+in cycle 5 to save time, and at ff_hot it read 211 uV of droop at 1.0 V
+against 2714 uV with the whole hold (scratch runs, no mismatch), so the
+hold went back to 13 cycles. Clocking the comparator in this deck took
+37.9 s against 14.2 s in reset. The deck adds 14 to 22 s of CPU a run, 60
+runs in all.

@@ -26,23 +26,34 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # what each bench simulates; the datasheet defines these terms
 SOURCES = {
-    "levels":      "extracted DAC",
-    "wake":        "extracted DAC",
-    "sampling":    "extracted DAC",
-    "droop":       "extracted DAC",
-    "idle":        "extracted DAC",
-    "power":       "extracted DAC, kit's cells",
-    "model":       "model",
-    "linearity":   "model",
-    "comparator":  "schematic",
-    "vcm_loop":    "schematic",
-    "startup":     "schematic",
-    "logic_delay": "kit's cells",
-    "logic":       "RTL",
-    "flow":        "routed logic",
-    "dac_array":   "extracted layout",
+    "levels":        "extracted front end and DAC",
+    "wake":          "extracted front end and DAC",
+    "sampling":      "extracted front end and DAC",
+    "switch_stress": "extracted front end and DAC",
+    "droop":         "extracted front end and DAC",
+    "idle":          "extracted front end and DAC",
+    "power":         "extracted front end and DAC, kit's cells",
+    "model":         "model",
+    "linearity":     "model",
+    "comparator":    "extracted comparator",
+    "vcm_loop":      "schematic",
+    "startup":       "schematic",
+    "logic_delay":   "kit's cells",
+    "logic":         "RTL",
+    "flow":          "routed logic",
+    "dac_array":     "extracted layout",
 }
-FIGURE_SOURCES = {"levels.model_error_lsb": "model against extracted DAC"}
+FIGURE_SOURCES = {
+    "levels.model_error_lsb": "model against extracted front end and DAC",
+    "levels.held_error_lsb":  "model against extracted front end and DAC",
+}
+
+# drawn blocks with a configuration of their own, for the area table
+DRAWN = [
+    ("dac_array", "DAC array, one side as drawn"),
+    ("sample_switch", "Sampling switch, as drawn"),
+    ("comparator", "Comparator, as drawn"),
+]
 
 POWER_LINES = [
     ("VDD, analog blocks", "supply"),
@@ -321,19 +332,20 @@ def power_table(spec, rows, values, pending, notes):
 
 
 def area_table(run, rows, values, pending, notes):
-    report = run / "build/signoff/dac_array/report.json"
-    if not report.is_file():
-        raise FigureError(f"{report} is missing")
-    figures = json.loads(report.read_text()).get("figures", {})
-    if "dac_array.area_um2" not in figures:
-        raise FigureError(f"{report} holds no dac_array.area_um2")
-    array = float(figures["dac_array.area_um2"])
+    areas = {}
+    for cell, _ in DRAWN:
+        report = run / f"build/signoff/{cell}/report.json"
+        if not report.is_file():
+            raise FigureError(f"{report} is missing")
+        figures = json.loads(report.read_text()).get("figures", {})
+        if f"{cell}.area_um2" not in figures:
+            raise FigureError(f"{report} holds no {cell}.area_um2")
+        areas[cell] = float(figures[f"{cell}.area_um2"])
+    lines = [[label, f"{areas[cell]:,.0f}", f"LVS of signoff/{cell}.toml"] for cell, label in DRAWN]
     sides = array_instances(ROOT / "netlist/adc_core.spice")
-    lines = [
-        ["DAC array, one side as drawn", f"{array:,.0f}", "LVS of signoff/dac_array.toml"],
-        ["DAC arrays, both sides" if sides == 2 else f"DAC arrays, {sides} instances", f"{sides * array:,.0f}",
-         f"{sides} instances of the drawn cell in the converter's netlist"],
-    ]
+    lines.insert(1, ["DAC arrays, both sides" if sides == 2 else f"DAC arrays, {sides} instances",
+                     f"{sides * areas['dac_array']:,.0f}",
+                     f"{sides} instances of the drawn cell in the converter's netlist"])
     if measured(rows, values, "flow"):
         path = run / "build/signoff/adc/spec/flow/tt/command.log"
         names = ["area_um2", "cell_count", "die_width_um", "die_height_um"]

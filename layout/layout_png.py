@@ -21,6 +21,14 @@ LAYERS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 BLOCKS = {
     "dac_array": ({(10, 0), (67, 0), (36, 0), (126, 0), (134, 0)},
                   "dac_array, one DAC side: 512 cap_cmim units and the dummy ring"),
+    # The comparator shows its devices, Metal1 to Metal4 and the MIM of its
+    # integration capacitors. Metal5 and TopMetal1 would hide the pair.
+    "comparator": ({(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0)},
+                   "comparator, StrongARM with the input pair in common centroid (ABBA)"),
+    # The switch shows its row of devices, the Metal2 stubs, the Metal3 tracks
+    # and the boost capacitor's MIM.
+    "sample_switch": ({(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (36, 0)},
+                      "sample_switch, bootstrapped NMOS switch with its boost capacitor"),
 }
 
 

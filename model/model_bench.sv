@@ -42,6 +42,7 @@ module model_bench;
     // +mode=tone   +samples=N +cycles=M +amplitude=V    coherent sine
     // +mode=ramp   +samples=N +low=V +high=V           linear in time
     // +mode=levels +levels=FILE                        one DC level a code
+    // +held=FILE                                       held sample at each first comparison
     string mode;
     string out_path;
     string levels_path;

@@ -21,7 +21,7 @@ module sar_adc_model (
 );
 
     localparam int PAIRS = 9;
-    localparam int HELD_POINTS = 7;
+    localparam int MOST_HELD_POINTS = 9;
 
     // ------------------------------------------------------------------------
     // Parameters of the corner
@@ -44,12 +44,14 @@ module sar_adc_model (
     real offset;
     real noise;
     real decision_ns;
-    real held_input[HELD_POINTS];
-    real held_first[HELD_POINTS];
-    real held_last[HELD_POINTS];
+    int  held_points;
+    real held_input[MOST_HELD_POINTS];
+    real held_first[MOST_HELD_POINTS];
+    real held_last[MOST_HELD_POINTS];
     real droop_span_ns;
     int  seed;
     bit  noise_on;
+    int  held_file;
 
     // ------------------------------------------------------------------------
     // Logic, exactly the RTL that the converter runs
@@ -116,7 +118,12 @@ module sar_adc_model (
         noise       = read_value("noise_v");
         decision_ns = read_value("decision_ns");
         droop_span_ns = read_value("droop_span_ns");
-        for (int i = 0; i < HELD_POINTS; i++) begin
+        held_points = int'(read_value("held_points"));
+        if (held_points < 2 || held_points > MOST_HELD_POINTS) begin
+            $display("MODEL ERROR %0d held points, not 2 to %0d", held_points, MOST_HELD_POINTS);
+            $finish(2);
+        end
+        for (int i = 0; i < held_points; i++) begin
             held_input[i] = read_value($sformatf("held_input_%0d_v", i));
             held_first[i] = read_value($sformatf("held_first_%0d_v", i));
             held_last[i]  = read_value($sformatf("held_last_%0d_v", i));
@@ -124,6 +131,14 @@ module sar_adc_model (
         $fclose(file);
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         noise_on = !$test$plusargs("noiseless");
+        held_file = 0;
+        if ($value$plusargs("held=%s", path)) begin
+            held_file = $fopen(path, "w");
+            if (held_file == 0) begin
+                $display("MODEL ERROR cannot write %s", path);
+                $finish(2);
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -141,7 +156,7 @@ module sar_adc_model (
     // segment of the front-end inputs that holds x, the end ones extended
     function automatic int segment(real x);
         int i = 0;
-        while (i < HELD_POINTS - 2 && x > held_input[i + 1]) i++;
+        while (i < held_points - 2 && x > held_input[i + 1]) i++;
         return i;
     endfunction
 
@@ -252,6 +267,10 @@ module sar_adc_model (
         if (first_pending) begin
             first_compare = $realtime;
             first_pending = 0;
+            if (held_file != 0) begin
+                $fdisplay(held_file, "%.9f", held);
+                $fflush(held_file);
+            end
         end
         drawn    = noise_on ? noise * $dist_normal(seed, 0, 1000000) * 1.0e-6 : 0.0;
         compared = residue($realtime) - offset + drawn;

@@ -25,10 +25,13 @@ xinput_p drain_p inp tail vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p p
 xinput_n drain_n inn tail vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=1.45p ps=20.58u pd=10.29u
 
 * integration capacitors
-* 38 fF sets the integration time. It trades about 0.4 mV rms of noise at
-* ff_hot against a 7.6 ns decision at ss_cold.
-xintegrate_p drain_p vss cap_cmim w=5u l=5u
-xintegrate_n drain_n vss cap_cmim w=5u l=5u
+* The drain node sets the integration time. It trades noise at ff_hot
+* against the decision at ss_cold. 5 um plates (38 fF) read 7.6 ns on the
+* schematic, but 10.3 ns once drawn, where the drain wiring adds about 9 fF
+* and the latch wiring 8 fF a node. 3.2 um plates (16 fF) read 7.2 ns at
+* ss_cold and 0.45 mV rms at ff_hot on the extracted comparator.
+xintegrate_p drain_p vss cap_cmim w=3.2u l=3.2u
+xintegrate_n drain_n vss cap_cmim w=3.2u l=3.2u
 
 * cross-coupled latch
 * 0.7 um and 0.3 um keep the latch nodes light; wider pairs slowed the

@@ -5,8 +5,12 @@
 .subckt sample_switch vin top sample clamp vdd vss
 
 * sample_b
-xinv_n sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_p sample_b sample vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+* Sized so that the gate pull-down starts ahead of the boost capacitor's
+* bottom plate being grounded. At half this width the input device's gate
+* stood 1.49 to 1.57 V above the grounded plate at ss, -40 C, 1.32 V with
+* 1.1 V in, moving with every load on sample_b.
+xinv_n sample_b sample vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p  ps=2.58u pd=2.58u
+xinv_p sample_b sample vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.58p ad=0.29p  ps=4.58u pd=2.29u
 
 * sample_late, slow to rise
 * late_b falls through an always-on long NMOS, which sets the delay. A weak
@@ -61,14 +65,19 @@ xdrive_up   gate_drive sample vdd          vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 
 xdrive_down gate_drive sample boost_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * gate discharge
-* The cascode's source is held at VDD while tracking. While the gate
-* discharges it sits one Vgs below VDD, so the cascode is wide and the
-* pull-down weak to keep that Vgs near threshold. Its drain-source voltage then
-* peaks near 1.44 V at ss_cold with 1.1 V in, where a 2 um cascode over a 2 um
-* pull-down reached 1.58 V.
-xcascode      gate      vdd      discharge vss sg13_lv_nmos w=16u  l=0.13u ng=2 as=4.64p  ad=2.32p  ps=32.58u pd=16.29u
-xdischarge    discharge sample_b vss       vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
-xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+* Two stages share the boosted gate's fall. A single cascode with its gate at
+* VDD sees Vin plus its own Vgs across it, 1.47 V at ss, -40 C, 1.32 V with
+* 1.1 V in, and only over a weak pull-down. The diode and the upper cascode
+* hold cascode_mid about one threshold below the gate while it falls from
+* Vin + VDD, so the lower cascode sees about Vin, and once the gate is below
+* VDD the upper cascode takes it down to ground. The pull-down can then be
+* strong. At 1 um the gate fell too slowly and the input device's gate stood
+* 1.57 V above the grounded bottom plate.
+xcascode_diode gate        gate     cascode_mid vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.16p  ad=0.58p  ps=8.58u  pd=4.58u
+xcascode_upper gate        vdd      cascode_mid vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.16p  ad=0.58p  ps=8.58u  pd=4.58u
+xcascode_lower cascode_mid vdd      discharge   vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.32p  ad=1.16p  ps=16.58u pd=8.58u
+xdischarge     discharge   sample_b vss         vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u
+xdischarge_up  discharge   sample_b vdd         vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 
 * top-plate clamp for power-down
 * Vcm floats in power-down and decays with its decoupling, and the open
@@ -79,9 +88,5 @@ xdischarge_up discharge sample_b vdd       vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 
 * -0.17 V at tt. 4 um has about an eighth of that resistance and adds about
 * 2 fF to the 3.2 pF top plate.
 xclamp top clamp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=8.58u pd=4.29u
-
-* local wiring
-xw_gate      gate      vss cparasitic c=3f
-xw_boost_top boost_top vss cparasitic c=2f
 
 .ends sample_switch

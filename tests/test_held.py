@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_held.py  droop and idle error of held samples
 # ----------------------------------------------------------------------------
+import importlib.util
 import pathlib
 
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from clipline import LSB_V, RecordError, benchpost, held
 
 CASES = pathlib.Path(__file__).parent / "cases"
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 HEADER = ["volts", "first", "last", "residue"]
 
 
@@ -47,10 +49,10 @@ def test_residue_of_shrunk_steps_passes_at_full_scale():
 
 
 def test_record_of_the_bench_reads_back():
-    rows = held.read_readings(CASES / "droop.txt", HEADER, 7)
+    rows = held.read_readings(CASES / "droop.txt", HEADER, 9)
     worst, volts = held.worst_change(rows)
-    assert worst == pytest.approx((0.886786 - 0.883880) / LSB_V, abs=1e-6)
-    assert volts == -0.8913
+    assert worst == pytest.approx((0.999634 - 0.997185) / LSB_V, abs=1e-6)
+    assert volts == -1.0
 
 
 def write(path, lines):
@@ -80,7 +82,7 @@ def test_missing_input_or_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("bench, record, figure, expected", [
-    ("droop", "droop.txt", "droop_lsb", (0.886786 - 0.883880) / LSB_V),
+    ("droop", "droop.txt", "droop_lsb", (0.999634 - 0.997185) / LSB_V),
     ("idle", "idle.txt", "idle_error_lsb", (0.883880 - 0.883490) / LSB_V),
 ])
 def test_posts_print_their_figure(tmp_path, monkeypatch, capsys, bench, record, figure, expected):
@@ -95,3 +97,48 @@ def test_posts_print_their_figure(tmp_path, monkeypatch, capsys, bench, record, 
 def test_posts_fail_without_their_record(tmp_path, monkeypatch, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert benchpost.main([bench]) == 1
+
+
+# ----------------------------------------------------------------------------
+# The model's held samples
+# ----------------------------------------------------------------------------
+def test_model_held_values_read_back(tmp_path):
+    write(tmp_path / "held.txt", ["-0.898500000", "0.300100000"])
+    assert held.read_values(tmp_path / "held.txt", 2) == [-0.8985, 0.3001]
+
+
+@pytest.mark.parametrize("text", ["0.1\n", "0.1\n0.2\n0.3\n", "0.1\nnan\n", "0.1\nx\n", "0.1\n0.2"])
+def test_short_long_or_garbled_model_held_values_fail(tmp_path, text):
+    (tmp_path / "held.txt").write_text(text)
+    with pytest.raises(RecordError):
+        held.read_values(tmp_path / "held.txt", 2)
+
+
+def test_missing_model_held_values_fail(tmp_path):
+    with pytest.raises(RecordError):
+        held.read_values(tmp_path / "absent.txt", 2)
+
+
+# ----------------------------------------------------------------------------
+# Generated held-transfer decks
+# ----------------------------------------------------------------------------
+def load_chain():
+    spec = importlib.util.spec_from_file_location("held_chain", BENCHES / "held_chain.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name", ["model_held", "linearity_held"])
+def test_generated_decks_match_their_script(name):
+    chain = load_chain()
+    assert (BENCHES / f"{name}.sp").read_text() == chain.deck(name, **chain.DECKS[name])
+
+
+def test_chain_reads_every_input_once():
+    chain = load_chain()
+    text = chain.deck("model_held", **chain.DECKS["model_held"])
+    assert text.count("meas tran first") == 7
+    assert text.count("meas tran last") == 7
+    text = chain.deck("linearity_held", **chain.DECKS["linearity_held"])
+    assert text.count("meas tran first") == 2

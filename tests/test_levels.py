@@ -122,3 +122,61 @@ def test_wake_picks_codes_by_time_past_a_ready_glitch():
         table[column] = [vdd * ((code_at(t) >> bit) & 1) for t in times]
     found = wake.figures(table, vdd)
     assert (found["first_code"], found["settled_code"], found["error_lsb"]) == (301, 301, 0)
+
+
+# ----------------------------------------------------------------------------
+# Held samples at the first comparison
+# ----------------------------------------------------------------------------
+def held_table(plates, kick=0.05):
+    """Two conversions 200 ns apart; plates[i] is the held difference of conversion i."""
+    vdd, step = 1.2, 1e-9
+    times = [index * step for index in range(420)]
+
+    def held_at(t):
+        index = 0 if t < 200e-9 else 1
+        start = index * 200e-9
+        if t < start + 40e-9:
+            return 0.0
+        # the comparator's kickback from the first clock edge on
+        return plates[index] + (kick if t >= start + 60e-9 else 0.0)
+
+    table = {"time": times,
+             "ready": [vdd * (150e-9 <= t < 170e-9 or 350e-9 <= t < 370e-9) for t in times],
+             "xadc.xcore.sample": [vdd * (20e-9 <= t < 40e-9 or 220e-9 <= t < 240e-9) for t in times],
+             "xadc.xcore.comp_clk": [vdd * any(start + 60e-9 <= t < start + 70e-9 or start + 80e-9 <= t < start + 90e-9
+                                              for start in (0, 200e-9)) for t in times],
+             "inp_s": [0.5 + 0.45 * (1 if t < 200e-9 else -1) for t in times],
+             "inn_s": [0.5 - 0.45 * (1 if t < 200e-9 else -1) for t in times]}
+    table["xadc.xcore.topp"] = [0.5 + held_at(t) / 2 for t in times]
+    table["xadc.xcore.topn"] = [0.5 - held_at(t) / 2 for t in times]
+    for column in levels.BIT_COLUMNS:
+        table[column] = [0.0] * len(times)
+    return table
+
+
+def test_held_samples_are_read_before_the_kickback():
+    samples = levels.held_samples(held_table([0.8985, -0.8992]), 1.2)
+    assert [volts for volts, _ in samples] == pytest.approx([0.9, -0.9])
+    assert [held for _, held in samples] == pytest.approx([0.8985, -0.8992], abs=1e-12)
+
+
+def test_conversion_without_a_comparison_fails():
+    table = held_table([0.3, -0.3])
+    table["xadc.xcore.comp_clk"] = [0.0] * len(table["time"])
+    with pytest.raises(RecordError):
+        levels.held_samples(table, 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_error_is_the_worst_difference_in_either_order(order):
+    model = [0.8993, 0.3000, -0.8990][::order]
+    transistors = [0.8985, 0.3001, -0.8993][::order]
+    assert levels.held_error_lsb(model, transistors) == pytest.approx(0.0008 / LSB_V)
+    assert levels.held_error_lsb(transistors, model) == pytest.approx(0.0008 / LSB_V)
+
+
+def test_held_error_of_unequal_lists_fails():
+    with pytest.raises(RecordError):
+        levels.held_error_lsb([0.1, 0.2], [0.1])
+    with pytest.raises(RecordError):
+        levels.held_error_lsb([], [])

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_model.py  the real-number model and its parameter file
 # ----------------------------------------------------------------------------
-# tests/cases/model_runs holds the figure lines and droop.txt of the model
-# bench's block runs at tt on the extracted array.
+# tests/cases/model_runs holds the figure lines and held transfer of the
+# model bench's block runs at tt on the extracted array, and the short held
+# transfer of the linearity bench's first seed at tt.
 import pathlib
 import shutil
 
@@ -42,15 +43,34 @@ def test_offset_shifts_codes_down(tmp_path):
 
 def test_held_transfer_scales_the_input(tmp_path):
     values = parameters.nominal()
-    for i in range(parameters.HELD_POINTS):
+    for i in range(parameters.NOMINAL_HELD_POINTS):
         values[f"held_first_{i}_v"] = 0.5 * values[f"held_input_{i}_v"]
         values[f"held_last_{i}_v"] = 0.5 * values[f"held_input_{i}_v"]
     assert convert(tmp_path, values, [0.5 + 0.5 * LSB_V]) == [ideal(0.25 + 0.25 * LSB_V)]
 
 
+def test_three_held_points_scale_the_input(tmp_path):
+    values = parameters.nominal() | {"held_points": 3}
+    for i, volts in enumerate([-1.0, 0.0, 1.0]):
+        values |= {f"held_input_{i}_v": volts, f"held_first_{i}_v": 0.5 * volts, f"held_last_{i}_v": 0.5 * volts}
+    assert convert(tmp_path, values, [0.5 + 0.5 * LSB_V, -0.3]) == [ideal(0.25 + 0.25 * LSB_V), ideal(-0.15)]
+
+
+def test_model_prints_its_held_samples(tmp_path):
+    values = parameters.nominal()
+    for i in range(parameters.NOMINAL_HELD_POINTS):
+        values[f"held_first_{i}_v"] = 0.9 * values[f"held_input_{i}_v"]
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, values, "a test")
+    (tmp_path / "levels.txt").write_text("0.5\n-0.25\n")
+    settings = {"levels": tmp_path / "levels.txt", "held": tmp_path / "held.txt"}
+    modelrun.convert(tmp_path, modelrun.icarus(tmp_path), path, "levels", "levels", settings)
+    assert [float(line) for line in (tmp_path / "held.txt").read_text().split()] == pytest.approx([0.45, -0.225])
+
+
 def test_droop_lowers_a_positive_sample(tmp_path):
     values = parameters.nominal()
-    for i in range(parameters.HELD_POINTS):
+    for i in range(parameters.NOMINAL_HELD_POINTS):
         values[f"held_last_{i}_v"] = values[f"held_first_{i}_v"] - 40 * LSB_V
     code = convert(tmp_path, values, [200.5 * LSB_V])[0]
     assert 712 - 30 < code < 712
@@ -82,34 +102,70 @@ def test_parameters_from_block_runs(tmp_path):
     assert values["cap_p_b8_ff"] == pytest.approx(1743.24)
     assert values["cap_n_top_ff"] == pytest.approx(3548.84)
     assert values["noise_v"] == pytest.approx(274.738e-6, rel=1e-5)
-    assert values["held_first_0_v"] == pytest.approx(-0.889834)
-    assert values["held_input_6_v"] == pytest.approx(0.8913)
+    assert values["held_points"] == 7
+    assert values["held_input_0_v"] == -1.0
+    assert values["held_input_1_v"] == -0.8913
+    assert values["held_input_6_v"] == 1.0
+    assert 0.998 < values["held_first_6_v"] < 1.0
+    assert -1.0 < values["held_first_0_v"] < -0.998
     assert parameters.from_runs(RUNS, 1.0, noise=False)["noise_v"] == 0.0
     code = convert(tmp_path, values | {"noise_v": 0.0}, [0.25 * LSB_V])[0]
     assert abs(code - 512) <= 1
 
 
-def test_ratio_values_keep_an_ideal_comparator_and_front_end():
-    values = parameters.ratio_values(RUNS, 1.0)
+def test_linearity_values_keep_an_ideal_comparator_and_mirror_the_front_end():
+    values = parameters.linearity_values(RUNS, 1.0, 2)
     assert values["cap_p_b8_ff"] == pytest.approx(1743.24)
     assert values["rail_first_b8"] == parameters.from_runs(RUNS, 1.0)["rail_first_b8"] != 0.0
     assert values["offset_v"] == values["noise_v"] == 0.0
-    assert all(values[f"held_first_{i}_v"] == values[f"held_input_{i}_v"] for i in range(parameters.HELD_POINTS))
+    assert values["held_points"] == 5
+    assert [values[f"held_input_{i}_v"] for i in range(5)] == [-1.0, -0.6, 0.0, 0.6, 1.0]
+    assert values["held_first_0_v"] == -values["held_first_4_v"]
+    assert values["held_last_1_v"] == -values["held_last_3_v"]
+    assert values["held_first_2_v"] == 0.0
+    assert values["droop_span_ns"] == pytest.approx(13 * 35.714)
+
+
+def test_mirror_of_a_known_transfer():
+    points = {"held_points": 2, "held_input_0_v": 0.5, "held_first_0_v": 0.49, "held_last_0_v": 0.48,
+              "held_input_1_v": 1.0, "held_first_1_v": 0.99, "held_last_1_v": 0.97}
+    values = parameters.mirrored(points)
+    rows = [(values[f"held_input_{i}_v"], values[f"held_first_{i}_v"], values[f"held_last_{i}_v"]) for i in range(5)]
+    assert rows == [(-1.0, -0.99, -0.97), (-0.5, -0.49, -0.48), (0.0, 0.0, 0.0), (0.5, 0.49, 0.48), (1.0, 0.99, 0.97)]
+    with pytest.raises(parameters.ParameterError):
+        parameters.mirrored(points | {"held_input_0_v": -0.5})
+
+
+@pytest.mark.parametrize("count", [1, 10, None])
+def test_held_point_count_out_of_range_is_refused(count):
+    values = parameters.nominal() | {"held_points": count}
+    with pytest.raises(parameters.ParameterError):
+        parameters.write("/dev/null", values, "a test")
 
 
 def test_missing_run_fails(tmp_path):
-    for name in ["model_array.log", "comparator.log", "model_offset.log", "droop.txt"]:
+    for name in ["model_array.log", "comparator.log", "model_offset.log", "model_held.txt"]:
         shutil.copy(RUNS / name, tmp_path / name)
     with pytest.raises(parameters.ParameterError, match="model_settling.log"):
         parameters.from_runs(tmp_path, 1.0)
 
 
-def test_garbled_droop_record_fails(tmp_path):
+def test_short_held_record_fails(tmp_path):
     for path in RUNS.iterdir():
         shutil.copy(path, tmp_path / path.name)
-    lines = (tmp_path / "droop.txt").read_text().splitlines()
-    (tmp_path / "droop.txt").write_text("\n".join(lines[:-1]) + "\n")
+    lines = (tmp_path / "model_held.txt").read_text().splitlines()
+    (tmp_path / "model_held.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(parameters.ParameterError, match="not 7"):
+        parameters.from_runs(tmp_path, 1.0)
+
+
+def test_repeated_held_input_fails(tmp_path):
+    for path in RUNS.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    lines = (tmp_path / "model_held.txt").read_text().splitlines()
+    lines[2] = lines[1]
+    (tmp_path / "model_held.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(parameters.ParameterError, match="repeats"):
         parameters.from_runs(tmp_path, 1.0)
 
 

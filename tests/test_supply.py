@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from clipline import LSB_V, RecordError, supply
+from clipline import LSB_V, RecordError, levels, supply
 
 TCLK = 35.714e-9
 VDD = 1.2
@@ -80,3 +80,13 @@ def test_a_missing_conversion_fails():
     rails["ready"] = [0.0] * len(rails["time"])
     with pytest.raises(RecordError):
         supply.decision_shifts(converter_record(619), rails, VDD)
+
+
+def test_simplified_keeps_its_tolerance_and_drops_flat_points():
+    points = [(index * 50e-12, 1e-3 if 100 <= index < 104 else 5e-5 + 1e-7 * (index % 3)) for index in range(2000)]
+    kept = supply.simplified(points, 2e-6)
+    assert len(kept) < 20
+    assert kept[0] == points[0]
+    times, values = [when for when, _ in kept], [value for _, value in kept]
+    inner = [(when, value) for when, value in points if times[0] < when < times[-1]]
+    assert all(abs(levels.value_at(times, values, when) - value) <= 2.002e-6 for when, value in inner)
