@@ -69,11 +69,13 @@ xdriver2 0 0 bp2 bn2 vref vcm vdd 0 dac_driver units=4
 xdriver1 0 0 bp1 bn1 vref vcm vdd 0 dac_driver units=2
 xdriver0 0 0 bp0 bn0 vref vcm vdd 0 dac_driver units=1
 
-* comparator, clocked at 28 MHz
-* Its rising edges come 1 ns after each held sample is read, at the first
-* comparison, so that its kickback stays out of the reading. Its outputs
-* drive their estimated wiring, as in the converter.
-vcompare comp_clk_logic 0 pulse(0 {vdd} 1007.95n 100p 100p 17.757n 35.7142857n)
+* comparator, held in reset
+* comp_clk is low while the switches track and when they open, so the
+* comparator loads the top plates as it does at the sampling instant.
+* Clocked at 28 MHz through the whole record, the deck took more than six
+* times as long. Its outputs drive their estimated wiring, as in the
+* converter.
+vcompare comp_clk_logic 0 0
 xbuffer_comp_clk comp_clk_logic comp_clk vdd 0 digital_buffer
 xw_comp_clk comp_clk 0 cparasitic c=15f
 xcomparator topp topn comp_clk q qb vdd 0 comparator

@@ -31,27 +31,32 @@ def measure():
     # flat stretches, which 50 ps points would not
     points = supply.simplified(supply.replay(record, TCLK_S, STOP_S), 2e-6)
     values = "\n".join(f"+ {when:.6e} {amperes:.6e}" for when, amperes in points)
-    (folder / "logic_current.spice").write_text(
-        f"* the routed logic's supply current, from {power_run}\nilogic vdd vss pwl(\n{values})\n")
 
+    # name: (rail scale, the logic's supply pair)
+    runs = {"shared": (1, "vdd vss"), "own": (1, "vddd vssd"), "ideal": (0, "vdd vss")}
     decks = {}
-    for name, rail in (("rails", 1), ("ideal", 0)):
-        (folder / f"{name}_rail.spice").write_text(f".param rail={rail}\n")
-        path = prepared(DECK, folder, header, netlist,
-                        [folder / "logic_current.spice", folder / f"{name}_rail.spice"], name=f"{name}.sp")
+    for name, (rail, pair) in runs.items():
+        (folder / f"{name}_rail.spice").write_text(
+            f".param rail={rail}\n* the routed logic's supply current, from {power_run}\n"
+            f"ilogic {pair} pwl(\n{values})\n")
+        path = prepared(DECK, folder, header, netlist, [folder / f"{name}_rail.spice"], name=f"{name}.sp")
         path.write_text(path.read_text().replace("wrdata supply.txt", f"wrdata {name}.txt"))
         decks[name] = path
-    spent = run_decks(folder, decks, 2)
+    spent = run_decks(folder, decks, 3)
     for name, seconds in spent.items():
         print(f"run {name}: {seconds:.0f} s of CPU")
 
     tables = {name: records.read_table(folder / f"{name}.txt", COLUMNS) for name in decks}
-    ideal_codes, rails_codes, shift = supply.decision_shifts(tables["ideal"], tables["rails"], vdd)
-    print("codes, ideal rails: " + " ".join(map(str, ideal_codes)))
-    print("codes, package and grid: " + " ".join(map(str, rails_codes)))
+    ideal_codes, shared_codes, shared = supply.decision_shifts(tables["ideal"], tables["shared"], vdd)
+    _, own_codes, own = supply.decision_shifts(tables["ideal"], tables["own"], vdd)
+    print("codes, rails shorted: " + " ".join(map(str, ideal_codes)))
+    print("codes, package and grid, logic on VDD and VSS: " + " ".join(map(str, shared_codes)))
+    print("codes, package and grid, logic on VDDD and VSSD: " + " ".join(map(str, own_codes)))
     return {
-        "decision_shift_lsb": shift,
-        "codes_moved": sum(a != b for a, b in zip(ideal_codes, rails_codes)),
+        "decision_shift_lsb": shared,
+        "codes_moved": sum(a != b for a, b in zip(ideal_codes, shared_codes)),
+        "decision_shift_own_pair_lsb": own,
+        "codes_moved_own_pair": sum(a != b for a, b in zip(ideal_codes, own_codes)),
     }
 
 

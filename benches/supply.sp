@@ -3,9 +3,11 @@ clipline supply: eight DC levels with the rails through package and grid
 * supply.sp  DC levels with VDD and VSS through package and grid
 * ----------------------------------------------------------------------------
 * The levels run of the whole converter with its rails fed as on a chip.
-* The supply bench's command (supply.py) runs it twice, with rail = 0 and
-* rail = 1, and adds the routed logic's supply current, replayed from the
-* power bench's cell-level record, on the macro's own rails.
+* The supply bench's command (supply.py) runs it three times: with the
+* rails shorted (rail = 0), through package and grid with the logic on
+* VDD and VSS, and through package and grid with the logic on a pair of
+* its own. The logic's current is replayed from the power bench's
+* cell-level record.
 
 .include ../netlist/adc.spice
 .include pin_loads.spice
@@ -34,6 +36,18 @@ rchip        chip_decap   vss_pad     2
 
 rgrid_vdd    vdd_pad      vdd         {2*rail+1m}
 rgrid_vss    vss_pad      vss         {2*rail+1m}
+
+* the logic's own pair, VDDD and VSSD, with the same package, decoupling
+* and grid; only the logic's replayed current draws on it
+vboard_logic   vddd_board    0 pwl(0 0 100n {vdd})
+rpackage_vddd  vddd_board    vddd_package {0.3*rail+1m}
+lpackage_vddd  vddd_package  vddd_pad     {1.5n*rail+1p}
+rpackage_vssd  0             vssd_package {0.3*rail+1m}
+lpackage_vssd  vssd_package  vssd_pad     {1.5n*rail+1p}
+cchip_logic    vddd_pad      logic_decap  200p
+rchip_logic    logic_decap   vssd_pad     2
+rgrid_vddd     vddd_pad      vddd         {2*rail+1m}
+rgrid_vssd     vssd_pad      vssd         {2*rail+1m}
 
 vrefs vref_s 0 {vref}
 rref vref_s vref 50

@@ -249,11 +249,16 @@ the edge of its range that hurts each corner most.
 
 The source column of the table names what each figure was simulated on.
 
-Extracted DAC
-    Both DAC arrays are the drawn array as extracted by Magic (capacitance
-    only), and every other block is its transistor netlist with estimated
-    wire loads. In the whole-converter benches the logic runs through
-    d_cosim with 3.5 ns of delay on every output.
+Extracted front end and DAC
+    Both DAC arrays, both sampling switches and the comparator are the
+    drawn cells as extracted by Magic (capacitance only), and every other
+    block is its transistor netlist with estimated wire loads. The routes
+    between the blocks are estimates from the floor plan. In the
+    whole-converter benches the logic runs through d_cosim with 3.5 ns of
+    delay on every output.
+
+Extracted comparator
+    The drawn comparator as extracted by Magic, alone on its bench.
 
 Schematic
     The block's transistor netlist alone, with estimated wire loads.
@@ -263,9 +268,10 @@ Model
     simulations at the same corner (the comparator's noise and offset, the
     group capacitances of the extracted arrays, each pair's settling
     residual at the next comparison, and the distortion and droop of the
-    held samples). The linearity bench draws the kit's MIM mismatch into
-    the extracted arrays for each seed and runs the model with the
-    comparator noise off and an ideal front end.
+    held samples, taken back to back). The linearity bench draws the kit's
+    MIM mismatch into the extracted arrays for each seed, takes the held
+    transfer and droop of the extracted front end from a short deck at the
+    corner, and runs the model with the comparator noise off.
 
 Kit's cells
     The routed logic as the kit's standard-cell SPICE netlists, without the
@@ -313,20 +319,23 @@ the analog blocks are switched off and the clock is gated.
 6. Area
 =======
 
-Only the DAC array is drawn. Its area is that of one side as recorded by
-the LVS check, and the converter places two. The logic's core is the stock
-flow's floorplan at 30 % utilization, so the cells themselves take less.
+The DAC array, the sampling switch and the comparator are drawn. Each
+area is that of the cell as recorded by the LVS check of its own
+configuration, and the converter places two arrays and two switches. The
+logic's core is the stock flow's floorplan at 30 % utilization, so the
+cells themselves take less.
 
 .. include:: figures.rst
    :start-after: .. area-start
    :end-before: .. area-end
 
-The whole macro is estimated at about 0.08 mm2. The estimate adds the two
-arrays and the routed logic core above, about 9,800 um2 of passives in the
-other blocks' netlists (the 10 pF of Vcm decoupling alone takes
-6,730 um2 of MIM), and 15 % on that sum for the transistors, the wiring
-between blocks and their spacing. None of these blocks is drawn, so the
-estimate stands until they are.
+The whole macro is estimated at about 0.085 mm2. The estimate adds the
+drawn cells and the routed logic core above, about 9,800 um2 of passives
+in the other blocks' netlists (the 10 pF of Vcm decoupling alone takes
+6,730 um2 of MIM), and 15 % on that sum for the remaining transistors, the
+wiring between blocks and their spacing. The drivers, the Vcm buffer, the
+bias and the logic buffers are not drawn, so the estimate stands until
+they are.
 
 .. include:: figures.rst
    :start-after: .. notes-start
@@ -470,19 +479,29 @@ logic runs in Icarus.
 * The comparator noise is an estimate from .noise and not a transient
   figure. At ff_hot it lies above the 350 uV design target and below the
   600 uV limit (design notes, section 2.1).
-* The top-plate parasitic of the drawn array is about 1.3 % of its
-  capacitance (dac_array bench at tt, signoff/dac_array.toml), above the
-  1 % of the gain budget, and it sets most of the gain error (design notes,
-  section 5.2).
+* The top-plate parasitic of the drawn array is 35.6 fF, about 1.0 % of
+  its capacitance at tt (dac_array bench, signoff/dac_array.toml), and
+  with the switch's and the comparator's own it sets a gain error near
+  1.9 % at ff_hot, above the 1.5 % aimed at (design notes, section 5.6).
 * The density rules M5.k and Slt.i are not checked on the array, which
   exceeds both. They must be met where the array is placed, by fill
   exclusion and slits in the Metal4 shield (design notes, section 5.5).
-* Only the DAC array is drawn. Every other block is simulated from its
-  transistor netlist with estimated wire loads, and the macro's area is an
+* The DAC array, the sampling switch and the comparator are drawn. The
+  drivers, the Vcm buffer, the bias and the logic buffers are simulated
+  from their transistor netlists with estimated wire loads, the routes
+  between blocks are floor-plan estimates, and the macro's area is an
   estimate.
-* The operating point of the levels and wake benches converges only
-  through ngspice's transient fallback, which each run notes (design
-  notes, section 4.1).
+* The operating point of the levels bench converges only through
+  ngspice's transient fallback, which each run notes (design notes,
+  section 4.1). The wake bench's converges directly (section 4.8).
+* The held samples droop by 1.25 LSB from the first comparison to the
+  last at ff_hot at the ends of the range (+-1.0 V), against the 0.5 LSB
+  of the own row droop, which stays open (design notes, section 3.13).
+  With that front end the linearity bench's DNL at ff_hot exceeds 0.5 LSB
+  on some seeds (section 6.10).
+* The comparator's offset at tt over 20 seeds of the kit's mismatch has
+  a sigma of about 1.5 LSB (bench model_offset, signoff/comparator.toml).
+  A differential offset shifts every code alike and is not trimmed.
 * The startup bench cannot show a dead start-up branch at tt and ff_hot,
   where the core starts on leakage within the allowed time (design notes,
   section 1.3).
@@ -490,14 +509,12 @@ logic runs in Icarus.
   every corner, which the logic_delay row holds against the routed cells.
   The logic's current comes from the routed cells without their wires.
 * The model agrees with the transistors on the eight levels to 1 LSB at
-  ss_cold and ff_hot, the row's limit. At ss_cold the converter holds its
-  sample about 0.4 LSB lower at full scale than the front-end deck from
-  which the model takes its transfer, for a reason not yet found (design
-  notes, section 6.7).
-* The linearity bench takes the front end and the comparator as ideal, so
-  its INL and DNL show the arrays' mismatch and the drivers' settling
-  alone. The held-sample transfer, the droop and the comparator offset are
-  in the model bench's SNDR and the levels bench's agreement.
+  ss_cold, the row's limit, while their held samples agree to a few
+  hundredths of an LSB, so the difference lies after the sample and was
+  not traced (design notes, section 6.9).
+* The linearity bench takes the comparator as ideal, and its front-end
+  deck interpolates the droop between 0.6 and 1.0 V, which overstates it
+  near 0.9 V (design notes, section 6.10).
 * The logic's converting record of the power bench runs at reltol 1e-3,
   which reads its current 1.7 % high against a run at 1e-4 (design notes,
   section 4.2).

@@ -627,6 +627,49 @@ of the shield. Rule Slt.i counts the slit layer (Metal4 datatype 24) on
 drawn metal, not openings, so the slit density of the shield is still to
 be met where the array is placed in the macro (section 5.5).
 
+With the switch and the comparator drawn, the gain error reads 1.888 % at
+ff_hot (bench levels, ff_hot, adc configuration, development run with the
+extracted switch, comparator and array), the same as before the array's
+changes, so the 1.5 % aimed at is not reached. The gain error is the top
+plate's parasitic over the array's capacitance, 3.18 pF at ff_hot with
+the bcs capacitors. Its terms at ff_hot, a side, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Capacitance (fF)
+     - Share of the gain error (%)
+   * - array, to everything but its own bottom plates (bench dac_array)
+     - 35.6
+     - 1.12
+   * - switch's wiring on the top net (its extraction): 6.2 fF to vin,
+       2.6 fF to VSS, 0.2 fF to its gate and clamp nets
+     - 9.0
+     - 0.28
+   * - switch's devices on the top net, the main switch's drain and
+       overlap and the clamp's drain (estimate from their sizes)
+     - about 4
+     - 0.13
+   * - comparator input, devices and its own wiring (bench comparator,
+       input_ff, extracted)
+     - 12.7
+     - 0.40
+   * - top-plate route between the blocks (floor-plan estimate)
+     - 2.7
+     - 0.08
+   * - sum
+     - about 64
+     - 2.0
+
+The endpoint line counts whole codes, so the bench resolves about 0.1 %.
+The 8.8 fF that the array gave up came back as the switch's wiring, most
+of it the 6.2 fF between the top and vin nets, which the main switch's
+eight fingers bring side by side; where along them it lies was not traced.
+The next steps are a switch drawn with the top and vin wiring apart, and a
+comparator pair of less width, which would trade noise
+(448 uV at ff_hot against the 600 uV row) for input capacitance.
+
 6. Real-number model
 ====================
 

@@ -253,3 +253,145 @@ the README's results.
        runs the converter's transient and the model's block runs as two
        processes side by side (doc/timing.rst gives its time at
        ss_cold).
+
+4. Review of the finished converter
+===================================
+
+The review of the converter with every row of the specification met
+(findings R18 to R24) is covered as below. A run named here is a bench of
+``signoff/adc.toml`` in the clean-clone CI run that doc/timing.rst records,
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - No.
+     - Change
+     - Covered by
+   * - R18
+     - The gate of the switch falls through a diode-connected device and
+       an upper cascode over a lower cascode and a 2 um pull-down, and the
+       sample_b inverter is twice as wide, so that the discharge starts
+       ahead of the boost capacitor's bottom plate (design notes, section
+       3.12).
+     - bench switch_stress (own row switch_stress, at most 1.5 V): a tone
+       0.55 V a side at 0.55 V common mode and 1.32 V at every corner's
+       process and temperature, extracted switch; its own configuration
+       signoff/sample_switch.toml, the same case on the switch alone.
+   * - R19
+     - The droop deck converts nine inputs out to +-1.0 V at every corner.
+       Three remedies for the switch's leakage were tried and none was
+       adopted (design notes, section 3.13). The linearity bench takes the
+       corner's front end from its own short deck (section 6.10).
+     - bench droop (own row droop, 0.5 LSB) at every corner: open at
+       ff_hot and listed in signoff/pending with its best figure; bench
+       linearity at every corner with the corner's front end (own row
+       dnl_corners open at ff_hot, listed).
+   * - R20
+     - The array's Metal4 shield is slotted under the column gaps and the
+       dummy row under the top-plate header keeps only its Metal5 plate:
+       35.6 fF of top-plate parasitic against 44.4 fF (design notes,
+       section 5.6). The gain error's terms are listed there.
+     - bench levels (locked rows gain_error_typical and gain_error) at
+       every corner, with the extracted switch, comparator and array;
+       bench dac_array of signoff/dac_array.toml for the parasitic.
+   * - R21
+     - The supply bench runs the levels deck with VDD and VSS through
+       package and grid (0.3 Ohm and 1.5 nH a rail to the pad, 200 pF of
+       chip decoupling with 2 Ohm in series, 2 Ohm of grid to the macro)
+       and the routed logic's current replayed on the macro's rails,
+       against the same deck with the rails shorted (design notes,
+       section 4.9).
+     - ``make supply``, run once outside CI at tt and ss_cold; its result
+       is in design notes section 4.9.
+   * - R22
+     - The model's held transfer comes from a deck that converts back to
+       back (design notes, section 6.9). The cause of the 0.39 LSB was the
+       levels deck's own supply and common mode, which overrode the
+       corner's (section 6.8).
+     - bench levels: held_error_lsb (own row held_error, at most 0.25 LSB)
+       beside model_error_lsb at every corner.
+   * - R23
+     - The wake deck's operating point converges directly with a 1 Tohm
+       node shunt (design notes, section 4.8).
+     - bench wake (locked row wake) at every corner; its log holds no
+       transient fallback.
+   * - R24
+     - sweeps/crossings.toml adds the four crossings to the converter's
+       configuration, and ``make crossings`` runs the comparator,
+       vcm_loop, startup, droop, sampling and switch_stress benches there,
+       outside CI. The switch_stress row holds the supply at 1.32 V and
+       the common mode at 0.55 V at every corner.
+     - ``make crossings``, run once; its figures are in section 5.
+
+5. Crossings of the ranges
+==========================
+
+``make crossings`` ran each block's shortest bench once at the four
+crossings below, with the switch, comparator and array extracted
+(sweeps/crossings.toml, 2026-12-25, outside CI). The common mode is that
+of the locked corner of the same process, and the switch_stress bench
+holds 1.32 V and 0.55 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (row limit)
+     - ss, -40 C, 1.32 V, wcs
+     - ff, 85 C, 1.08 V, bcs
+     - ss, -40 C, 1.08 V, bcs
+     - ff, 85 C, 1.32 V, wcs
+   * - comparator decision (8 ns)
+     - 1.35 ns
+     - 1.12 ns
+     - 6.80 ns
+     - 0.77 ns
+   * - comparator noise, estimate (600 uV)
+     - 249 uV
+     - 402 uV
+     - 166 uV
+     - 425 uV
+   * - comparator hold errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Vcm phase margin (45 deg)
+     - 79.0 deg
+     - 76.3 deg
+     - 73.8 deg
+     - 79.9 deg
+   * - start-up ratio, 1 us and 1 ms ramps (0.95 to 1.05)
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - switch stress at the over-range crossing (1.5 V)
+     - 1.456 V
+     - 1.426 V
+     - 1.452 V
+     - 1.424 V
+   * - switch stress, -1 dBFS tone (sampling bench)
+     - 1.450 V
+     - 1.172 V
+     - 1.314 V
+     - 1.424 V
+   * - sampled SFDR (68 dB)
+     - 87.1 dB
+     - 77.4 dB
+     - 70.7 dB
+     - 75.0 dB
+   * - droop (0.5 LSB)
+     - 0.012 LSB
+     - 1.256 LSB
+     - 0.015 LSB
+     - 1.063 LSB
+
+Every row holds there except the droop at both fast and hot crossings,
+which misses at -1.0 V for the cause of the open droop row (design notes,
+section 3.13), listed in signoff/pending. The 1.525 V that the review read
+at ss, -40 C, 1.32 V with the -1 dBFS tone is 1.450 V on the repaired
+switch. The sampled SFDR has its least margin at the slow corner with
+bcs passives, 2.7 dB above the specification's 68 dB.

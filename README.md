@@ -190,25 +190,33 @@ script, datasheet tables) run with:
 
 `make flow` takes the logic through the stock flow into build/flow, `make
 model` builds the model's Verilator image for the linearity bench, `make
-layout` draws the DAC array into build/layout/dac_array.gds, `make signoff`
-runs the whole sign-off of the converter, and `make aperture` runs the
-converter at ss_cold on a full-scale sine sampled at its zero crossing,
-outside CI. `make doc RUN=DIR` renews doc/figures.rst and the plots from
-the run folders of a clone in DIR after its `.ci/run`. `.ci/run` builds
-everything, runs the tests and signs off both configurations,
-signoff/adc.toml and signoff/dac_array.toml, side by side.
+layout` draws the DAC array, the sampling switch and the comparator into
+build/layout, and `make signoff` runs the whole sign-off of the converter.
+Three runs stay outside CI, and their results are recorded in the design
+notes and the design review. `make aperture` runs the converter at ss_cold
+on a full-scale sine sampled at its zero crossing. `make crossings` runs
+each block's shortest bench at the four crossings of the supply,
+temperature and passives ranges (sweeps/crossings.toml). `make supply`
+runs the eight levels with VDD and VSS through a package and grid
+impedance and the routed logic's current on the same rails. `make doc
+RUN=DIR` renews doc/figures.rst and the plots from the run folders of a
+clone in DIR after its `.ci/run`. `.ci/run` builds everything, runs the
+tests and signs off the converter (signoff/adc.toml) beside the drawn
+blocks' own configurations (signoff/dac_array.toml,
+signoff/sample_switch.toml and signoff/comparator.toml).
 
 ## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block; dac_array.spice is typed out by dac_array.py beside it; adc.spice (logic through d_cosim) is the top over adc_core.spice, and adc_gates.spice names the routed logic for the benches that run it on the kit's cells |
-| layout/ | dac_array.py, the gdstk script that draws one DAC side; layout_png.py, which draws each block's picture in doc/ |
+| layout/ | dac_array.py, the gdstk script that draws one DAC side; sample_switch.py and comparator.py, which place the kit's PCells and draw their wiring; layout_png.py, which draws each block's picture in doc/ |
 | rtl/ | sar_logic.sv, its clock gate and the d_cosim wrapper |
 | model/ | sar_adc.sv, the real-number model around sar_logic.sv; model_bench.sv, its tone, ramp and level runs; parameters.py, which writes its parameter file from the block runs |
-| benches/ | ngspice decks, one a bench, the model's block decks (model_array, model_settling, model_offset) and the fragments that they include; power.py, logic_delay.py, levels.py, model_tone.py, linearity.py, logic.py and flow.py are the command benches |
+| benches/ | ngspice decks, one a bench, the model's block decks (model_array, model_settling, model_offset, and model_held and linearity_held, typed out by held_chain.py) and the fragments that they include; power.py, logic_delay.py, levels.py, model_tone.py, linearity.py, supply.py, logic.py and flow.py are the command benches |
 | clipline/ | Python measurements: SNDR, SFDR, histogram INL and DNL, DC levels, held-sample droop, supply current, logic delay, the array's DNL, the logic benches' and flow's reports, the model's runs, and the benches' post-scripts |
 | flow/ | run_flow.sh with config.mk and constraint.sdc for the stock flow, the per-corner timing script, and cells_to_spice.py, which turns the routed netlist into SPICE |
-| signoff/ | adc.toml, dac_array.toml, the locked limits and the pending list |
+| signoff/ | adc.toml, one configuration for each drawn block, the locked limits and the pending list |
+| sweeps/ | crossings.toml, the converter's configuration with the crossings of its ranges added, for `make crossings` |
 | doc/ | datasheet with its generated tables (figures.py) and plots (plots.py), design review table, design notes, bench times |
 | tests/ | pytest, the logic bench and reset test (rtl/), test inputs (cases/) and planted faults |
