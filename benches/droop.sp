@@ -11,10 +11,11 @@ droop  held-plate droop through EMCS conversions of nine DC inputs
 .include ../netlist/comparator.spice
 .include ../netlist/bias.spice
 
-.param tclk   = 35.714n
-.param tlogic = 1n
-.param t0     = {tclk}
-.param vd     = 0
+.param tclk    = 35.714n
+.param tlogic  = 1n
+.param t0      = {tclk}
+.param vd      = 0
+.param compare = 0  $ comparator clock: 1 as in a conversion, 0 held in reset
 
 .include front_end.spice
 .include ideal_moves.spice

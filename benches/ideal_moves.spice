@@ -30,20 +30,24 @@
 * ----------------------------------------------------------------------------
 * Comparator clock
 * ----------------------------------------------------------------------------
-* High in the high phase of cycles 3 to 12, tlogic after the clock edge.
+* High in the high phase of cycles 3 to 12, tlogic after the clock edge,
+* where the deck sets compare = 1. The droop deck holds it in reset
+* (compare = 0): clocked, each input took half as long again at ss_cold and
+* its last reading moved by 43 uV, 0.02 LSB.
 .param tc3  = {t0+3*tclk+tlogic}
 .param high = {tclk/2}
+.param clocked = {vdd*compare}
 vcompare comp_clk_logic 0 pwl(0 0
-+ {tc3+0*tclk} 0 {tc3+0*tclk+100p} {vdd} {tc3+0*tclk+high} {vdd} {tc3+0*tclk+high+100p} 0
-+ {tc3+1*tclk} 0 {tc3+1*tclk+100p} {vdd} {tc3+1*tclk+high} {vdd} {tc3+1*tclk+high+100p} 0
-+ {tc3+2*tclk} 0 {tc3+2*tclk+100p} {vdd} {tc3+2*tclk+high} {vdd} {tc3+2*tclk+high+100p} 0
-+ {tc3+3*tclk} 0 {tc3+3*tclk+100p} {vdd} {tc3+3*tclk+high} {vdd} {tc3+3*tclk+high+100p} 0
-+ {tc3+4*tclk} 0 {tc3+4*tclk+100p} {vdd} {tc3+4*tclk+high} {vdd} {tc3+4*tclk+high+100p} 0
-+ {tc3+5*tclk} 0 {tc3+5*tclk+100p} {vdd} {tc3+5*tclk+high} {vdd} {tc3+5*tclk+high+100p} 0
-+ {tc3+6*tclk} 0 {tc3+6*tclk+100p} {vdd} {tc3+6*tclk+high} {vdd} {tc3+6*tclk+high+100p} 0
-+ {tc3+7*tclk} 0 {tc3+7*tclk+100p} {vdd} {tc3+7*tclk+high} {vdd} {tc3+7*tclk+high+100p} 0
-+ {tc3+8*tclk} 0 {tc3+8*tclk+100p} {vdd} {tc3+8*tclk+high} {vdd} {tc3+8*tclk+high+100p} 0
-+ {tc3+9*tclk} 0 {tc3+9*tclk+100p} {vdd} {tc3+9*tclk+high} {vdd} {tc3+9*tclk+high+100p} 0)
++ {tc3+0*tclk} 0 {tc3+0*tclk+100p} {clocked} {tc3+0*tclk+high} {clocked} {tc3+0*tclk+high+100p} 0
++ {tc3+1*tclk} 0 {tc3+1*tclk+100p} {clocked} {tc3+1*tclk+high} {clocked} {tc3+1*tclk+high+100p} 0
++ {tc3+2*tclk} 0 {tc3+2*tclk+100p} {clocked} {tc3+2*tclk+high} {clocked} {tc3+2*tclk+high+100p} 0
++ {tc3+3*tclk} 0 {tc3+3*tclk+100p} {clocked} {tc3+3*tclk+high} {clocked} {tc3+3*tclk+high+100p} 0
++ {tc3+4*tclk} 0 {tc3+4*tclk+100p} {clocked} {tc3+4*tclk+high} {clocked} {tc3+4*tclk+high+100p} 0
++ {tc3+5*tclk} 0 {tc3+5*tclk+100p} {clocked} {tc3+5*tclk+high} {clocked} {tc3+5*tclk+high+100p} 0
++ {tc3+6*tclk} 0 {tc3+6*tclk+100p} {clocked} {tc3+6*tclk+high} {clocked} {tc3+6*tclk+high+100p} 0
++ {tc3+7*tclk} 0 {tc3+7*tclk+100p} {clocked} {tc3+7*tclk+high} {clocked} {tc3+7*tclk+high+100p} 0
++ {tc3+8*tclk} 0 {tc3+8*tclk+100p} {clocked} {tc3+8*tclk+high} {clocked} {tc3+8*tclk+high+100p} 0
++ {tc3+9*tclk} 0 {tc3+9*tclk+100p} {clocked} {tc3+9*tclk+high} {clocked} {tc3+9*tclk+high+100p} 0)
 
 * ----------------------------------------------------------------------------
 * EMCS moves of one conversion, one pair a cycle

@@ -11,12 +11,13 @@ idle  held sample after a 100 us idle against one without
 .include ../netlist/comparator.spice
 .include ../netlist/bias.spice
 
-.param tclk   = 35.714n
-.param tlogic = 1n
-.param t0     = {tclk}
-.param tidle  = 100u
-.param t1     = {t0+2.5*tclk+tidle}
-.param vd     = 0
+.param tclk    = 35.714n
+.param tlogic  = 1n
+.param t0      = {tclk}
+.param tidle   = 100u
+.param t1      = {t0+2.5*tclk+tidle}
+.param vd      = 0
+.param compare = 1  $ comparator clock: 1 as in a conversion, 0 held in reset
 
 .include front_end.spice
 .include ideal_moves.spice

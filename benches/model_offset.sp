@@ -43,7 +43,8 @@ xwire_qb qb 0 cparasitic c=10f
 * Run
 * ----------------------------------------------------------------------------
 * Each threshold is found by bisection over +-20 mV, one preset cycle and one
-* decision a trial, read 1 ns before the third rising edge. The rising
+* decision a trial, read 1 ns before the third rising edge. Two trials at
+* the ends and ten halvings leave 39 uV, 0.02 LSB. The rising
 * threshold follows a low preset, the falling one a high preset; the offset
 * is their mean. A mismatch sample keeps its draw across alterparam and reset.
 .control
@@ -65,7 +66,7 @@ while $direction_s < 2
   set low_s  = -0.02
   set high_s = 0.02
   set trial_s = 0
-  while $trial_s < 16
+  while $trial_s < 12
     let level_now = ($low_s + $high_s)/2
     if $trial_s = 0
       let level_now = $high_s

@@ -60,9 +60,12 @@ COLUMNS = {
 # ----------------------------------------------------------------------------
 def comparator(folder, table, vdd):
     """Write comparator.sp, the script that puts the analog run's comparator on q_s, and mark it ready."""
-    points = power.replay(table, vdd)
-    if points[0][1] != 0.0:
-        raise BenchError("the comparator's q starts high, so the logic's run began with another input")
+    # q settles where the latch powers up while the supply rises with PD
+    # high, when the logic is held in reset and never samples it, so the
+    # replay holds its level at the release until the first comparison; at
+    # tt the drawn comparator's q rose at 57 ns. The logic's run sees that
+    # level from its pause on.
+    points = power.replay(table, vdd, RELEASE_S)
     moved = [when for when, _ in points[1:] if when < PAUSE_S]
     if moved:
         raise BenchError(f"the comparator moved at {moved[0] * 1e9:.1f} ns, before the logic's run pauses")

@@ -81,14 +81,17 @@ def code_after(table, columns, when, vdd):
     return code
 
 
-def replay(table, vdd):
-    """PWL points (seconds, volts) of the comparator output q of the analog run, with 100 ps edges at its crossings."""
+def replay(table, vdd, start=0.0):
+    """PWL points (seconds, volts) of the comparator output q of the analog run, with 100 ps edges at its crossings.
+
+    q is held at its level at start until its first crossing after it.
+    """
     times, level = table["time"], table["xadc.q"]
     rises = levels.rising_edges(times, level, vdd / 2)
     falls = levels.falling_edges(times, level, vdd / 2)
-    high = level[0] > vdd / 2
+    high = (levels.value_at(times, level, start) if start > times[0] else level[0]) > vdd / 2
     points = [(0.0, vdd if high else 0.0)]
-    for when in sorted(rises + falls):
+    for when in sorted(when for when in rises + falls if when > start):
         if when - EDGE_S / 2 <= points[-1][0]:
             raise RecordError(f"q crosses half supply twice within {EDGE_S * 1e12:.0f} ps at {when * 1e9:.3f} ns")
         points += [(when - EDGE_S / 2, points[-1][1]), (when + EDGE_S / 2, 0.0 if high else vdd)]

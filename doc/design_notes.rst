@@ -494,6 +494,48 @@ the supply ramp moves with the start, from -0.031 to -0.053 V at tt,
 inside the 0.1 V of the own row top_plate_excursion (-0.030 V at ss_cold
 and -0.036 V at ff_hot).
 
+4.9 Supply and ground bounce at the decisions
+---------------------------------------------
+
+Every converter deck feeds VDD and VSS from ideal sources, while VSS is
+the DAC's low reference and the logic draws its charge at the clock edges
+that start each comparison. The supply bench (``make supply``, outside CI)
+runs the levels deck with each rail through a bond wire and package trace
+(0.3 Ohm, 1.5 nH) to a pad, 200 pF of the chip's decoupling with 2 Ohm in
+series across the pads, and 2 Ohm of grid to the macro's pin, and it
+replays the routed logic's supply current from the power bench's
+cell-level record at tt on the macro's rails (38.6 pC a conversion). It
+compares the comparator's differential input at every decision with that
+of the same deck with the rails shorted. The power bench's logic record
+does not run at ss_cold, where the comparator's output moves during the
+supply ramp before the logic's run pauses for it, so both corners replay
+the tt record, which at 1.2 V draws about a tenth more charge than the
+logic would at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest shift at a decision (LSB)
+     - Codes of the eight levels, rails shorted
+     - Codes, package and grid
+   * - tt
+     - 0.311
+     - 43 177 311 445 579 712 846 980
+     - 43 177 311 445 579 713 846 980
+   * - ss_cold
+     - 0.394
+     - 43 177 311 445 579 713 847 980
+     - 43 177 311 445 579 713 847 981
+
+(bench supply, adc configuration with the extracted switch and array,
+schematic comparator, development runs.) Both shifts exceed the 0.25 LSB
+set for them, so the logic gets a supply pair of its own, VDDD and VSSD,
+with the same package, decoupling and grid. The logic-to-analog buffers
+stay on VDD. With 0.5 Ohm in series with the chip's decoupling the package
+rang at about 200 MHz after every clock edge, and the first run took more
+than 40 minutes; with 2 Ohm each run takes about 30 minutes of CPU.
+
 5. DAC unit array layout
 ========================
 

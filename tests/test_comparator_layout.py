@@ -1,62 +1,26 @@
 # ----------------------------------------------------------------------------
 # test_comparator_layout.py  ports, pair order and symmetry of the comparator
 # ----------------------------------------------------------------------------
-import pathlib
-import subprocess
-import sys
-
-import klayout.db as klayout_db
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "comparator.py"
+import drawn
+from drawn import METALS, labels
+
 PORTS = {"inp", "inn", "clk", "q", "qb", "vdd", "vss"}
-METALS = {8, 10, 30, 50, 67, 126}
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, cwd=ROOT)
+    return drawn.run("comparator", *arguments)
 
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    target = tmp_path_factory.mktemp("comparator") / "comparator.gds"
-    result = run(target)
-    assert result.returncode == 0, result.stderr
-    layout = klayout_db.Layout()
-    layout.read(str(target))
-    return layout
+    return drawn.drawn("comparator", tmp_path_factory.mktemp("comparator"))
 
 
 @pytest.fixture(scope="module")
 def module():
-    sys.path.insert(0, str(SCRIPT.parent))
-    try:
-        import comparator
-    finally:
-        sys.path.remove(str(SCRIPT.parent))
-    return comparator
-
-
-# ----------------------------------------------------------------------------
-# Ports
-# ----------------------------------------------------------------------------
-def labels(layout):
-    """Text of each label in the top cell, with its layer and whether a drawn shape lies under it."""
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if not shape.is_text():
-                continue
-            drawn = layout.find_layer(info.layer, 0)
-            point = klayout_db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
-            covered = drawn is not None and any(
-                True for _ in top.begin_shapes_rec_touching(drawn, point))
-            found[shape.text.string] = (info.layer, covered)
-    return found
+    return drawn.script("comparator")
 
 
 def test_top_cell_is_the_comparator(layout):
@@ -67,20 +31,15 @@ def test_every_port_is_labelled_on_drawn_metal(layout):
     found = labels(layout)
     assert PORTS <= set(found)
     for name in PORTS:
-        layer, covered = found[name]
+        layer, _, covered = found[name]
         assert layer in METALS, name
         assert covered, name
 
 
 def test_inputs_enter_from_either_side(layout):
-    top = layout.top_cell()
-    places = {}
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                places[shape.text.string] = shape.text.trans.disp.x * layout.dbu
-    assert places["inp"] < 0 < places["inn"]
-    assert places["inp"] == pytest.approx(-places["inn"], abs=0.01)
+    found = labels(layout)
+    assert found["inp"][1] < 0 < found["inn"][1]
+    assert found["inp"][1] == pytest.approx(-found["inn"][1], abs=0.01)
 
 
 # ----------------------------------------------------------------------------

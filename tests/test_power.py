@@ -107,6 +107,23 @@ def test_replay_keeps_the_crossings():
     assert points[4][0] == pytest.approx(3.5e-9 + 50e-12)
 
 
+def test_replay_holds_the_level_at_its_start():
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    points = power.replay({"time": times, "xadc.q": [0.0, VDD, VDD, VDD, 0.0]}, VDD, start=2e-9)
+    assert [volts for _, volts in points] == [VDD, VDD, 0.0]
+    assert points[1][0] == pytest.approx(3.5e-9 - 50e-12)
+    low = power.replay({"time": times, "xadc.q": [VDD, 0.0, 0.0, VDD, VDD]}, VDD, start=2e-9)
+    assert [volts for _, volts in low] == [0.0, 0.0, VDD]
+
+
+def test_comparator_powering_up_high_is_held(tmp_path, bench_script):
+    module = bench_script("power")
+    write_record(tmp_path, [0.05e-6, 1.2005e-6])
+    module.comparator(tmp_path, module.check(tmp_path, "analog_converting", 0), VDD)
+    script = (tmp_path / "comparator.sp").read_text().splitlines()
+    assert script[2].startswith("alter @vq[pwl] = [ 0.000000e+00 1.2 ")
+
+
 def test_replay_of_a_ringing_output_fails():
     times = [0.0, 1e-9, 1.01e-9, 1.02e-9]
     with pytest.raises(RecordError):

@@ -1,61 +1,29 @@
 # ----------------------------------------------------------------------------
 # test_sample_switch_layout.py  ports, edges and devices of the drawn switch
 # ----------------------------------------------------------------------------
-import pathlib
 import re
-import subprocess
-import sys
 
-import klayout.db as klayout_db
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "sample_switch.py"
+import drawn
+from drawn import METALS, ROOT, labels
+
 NETLIST = ROOT / "netlist" / "sample_switch.spice"
 PORTS = {"vin", "top", "sample", "clamp", "vdd", "vss"}
-METALS = {8, 10, 30, 50, 67, 126}
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, cwd=ROOT)
+    return drawn.run("sample_switch", *arguments)
 
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    target = tmp_path_factory.mktemp("sample_switch") / "sample_switch.gds"
-    result = run(target)
-    assert result.returncode == 0, result.stderr
-    layout = klayout_db.Layout()
-    layout.read(str(target))
-    return layout
+    return drawn.drawn("sample_switch", tmp_path_factory.mktemp("sample_switch"))
 
 
 @pytest.fixture(scope="module")
 def module():
-    sys.path.insert(0, str(SCRIPT.parent))
-    try:
-        import sample_switch
-    finally:
-        sys.path.remove(str(SCRIPT.parent))
-    return sample_switch
-
-
-def labels(layout):
-    """Each label of the top cell: its layer, position and whether metal lies under it."""
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if not shape.is_text():
-                continue
-            drawn = layout.find_layer(info.layer, 0)
-            spot = shape.text.trans.disp
-            point = klayout_db.Box(spot, spot).enlarged(1, 1)
-            covered = drawn is not None and any(True for _ in top.begin_shapes_rec_touching(drawn, point))
-            found[shape.text.string] = (info.layer, spot.x * layout.dbu, covered)
-    return found
+    return drawn.script("sample_switch")
 
 
 # ----------------------------------------------------------------------------

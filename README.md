@@ -133,11 +133,17 @@ section 6.7 records.
 
 ## 2 Ports
 
-The macro's pins are listed below. Digital levels are VDD and VSS.
+The macro's pins are listed below. Digital levels are VDD and VSS. The
+logic has a supply pair of its own, because its current at the clock
+edges, drawn through a package and grid on VDD and VSS, moved the
+comparator's input at a decision by up to 0.39 LSB (design notes, section
+4.9). In the converter's netlist the logic runs through d_cosim and draws
+nothing, so only the power and supply benches feed VDDD and VSSD.
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | 1.08 to 1.32 V, analog blocks and the logic-to-analog buffers; VSS is the DAC's low reference |
+| VDDD, VSSD | supply | the logic's own pair, at the level of VDD, bonded apart from VDD and VSS |
 | VREF | input | 1.0 V reference, also divided for Vcm |
 | VCM | output | common-mode reference, for decoupling and test; leave open in normal use |
 | VINP, VINN | input | differential input, 0.5 V +-50 mV common mode, +-1.0 V differential full scale |
