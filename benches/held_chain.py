@@ -20,25 +20,31 @@ PAIRS = range(8, -1, -1)
 # Each deck starts idle from an operating point with the plates at its first
 # input, as after a conversion of that input, and every later conversion
 # follows one of the input before it. In the model's deck the pairs move one
-# a cycle and the comparator is clocked as in a conversion.
+# a cycle.
 #
 # The linearity bench runs its deck once for each of its 60 seeds and
-# corners, so that deck moves every pair to its final state at once and
-# holds the comparator in reset. At ff_hot that took 14 s against 38 s
-# clocked, and moved the readings by at most 21 uV. The droop grows over
-# the hold, so the pairs still return in cycle 13.
+# corners, so that deck moves every pair to its final state at once. The
+# droop grows over the hold, so the pairs still return in cycle 13.
+#
+# Both decks hold the comparator in reset. In the linearity deck at ff_hot
+# that took 14 s against 38 s clocked and moved the readings by at most
+# 21 uV. The model's deck clocked took 160 to 190 s of CPU a corner, and it
+# runs nine times in a CI run (the model and levels benches and a planted
+# fault, three corners each).
 DECKS = {
     "model_held": {
         "title": "model_held  held transfer and droop, back-to-back conversions of seven inputs",
         "about": "held transfer and droop, conversions back to back",
         "inputs": [-1.0, -0.8913, -0.6, 0.03, 0.6, 0.8913, 1.0],
         "at_once": False,
+        "clocked": False,
     },
     "linearity_held": {
         "title": "linearity_held  held transfer and droop at two inputs, back to back",
         "about": "short held transfer for the linearity bench",
         "inputs": [0.6, 1.0],
         "at_once": True,
+        "clocked": False,
     },
 }
 
@@ -88,7 +94,7 @@ def moves(c, at_once):
     return lines
 
 
-def deck(name, title, about, inputs, at_once):
+def deck(name, title, about, inputs, at_once, clocked):
     chain = list(inputs)
     count = len(chain)
     stop_ns = TCLK_NS * (1 + count * PERIOD_CYCLES) + 2
@@ -119,7 +125,7 @@ def deck(name, title, about, inputs, at_once):
         points += [(f"s{c}+tlogic", 0), (f"s{c}+tlogic+100p", "{vdd}"),
                    (f"s{c}+2.5*tclk+tlogic", "{vdd}"), (f"s{c}+2.5*tclk+tlogic+100p", 0)]
     lines += pwl("vsample", "sample_logic", points)
-    if at_once:
+    if not clocked:
         lines += ["* comparator held in reset, loading the top plates", "vcompare comp_clk_logic 0 0"]
     else:
         points = []

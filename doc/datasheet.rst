@@ -384,9 +384,11 @@ names the run and the generator.
 ===============
 
 The tables of sections 4 to 6 come from one ``signoff run`` of
-signoff/adc.toml and signoff/dac_array.toml on a clean clone, named above
-the first table, which builds everything from source and runs the tests
-first. The benches are listed below.
+signoff/adc.toml and of each drawn block's configuration
+(signoff/dac_array.toml, signoff/sample_switch.toml and
+signoff/comparator.toml) on a clean clone, named above the first table,
+which builds everything from source and runs the tests first. The benches
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -408,22 +410,28 @@ first. The benches are listed below.
      - Converter with d_cosim beside the routed logic on the kit's cells.
    * - sampling
      - tt, ss_cold, ff_hot
-     - Both sampling switches and arrays, 64 held samples of a -1 dBFS
-       tone.
+     - Both sampling switches and arrays with the comparator in reset, 64
+       held samples of a -1 dBFS tone.
+   * - switch_stress
+     - tt, ss_cold, ff_hot, each at 1.32 V and 0.55 V common mode
+     - Both switches and arrays on a tone 10 % beyond full scale, the
+       largest voltage across any pair of a switch device's terminals.
    * - droop
      - tt, ss_cold, ff_hot
-     - Front end, drivers and arrays converting seven DC inputs by ideal
-       EMCS decisions.
+     - Front end, drivers, arrays and comparator converting nine DC inputs
+       out to +-1.0 V by ideal EMCS decisions.
    * - idle
      - ff_hot
      - The same circuit holding a sample through 100 us of idle.
    * - model
      - tt, ss_cold, ff_hot
-     - Block runs at the corner, then the model on 4096 coherent samples.
+     - Block runs at the corner (the held transfer back to back), then the
+       model on 4096 coherent samples.
    * - linearity
      - 20 seeds at tt, and the same seeds at ss_cold and ff_hot
-     - The extracted arrays with the kit's MIM mismatch, then the model's
-       slow-ramp histogram.
+     - The extracted arrays with the kit's MIM mismatch and the front end's
+       transfer and droop from a short deck, then the model's slow-ramp
+       histogram.
    * - comparator, vcm_loop, startup
      - tt, ss_cold, ff_hot
      - .noise and hold transient of the comparator, the Vcm buffer's
@@ -439,6 +447,14 @@ first. The benches are listed below.
    * - dac_array
      - tt, ss_cold, ff_hot, 20 seeds at tt
      - DRC and LVS of the drawn array, then its group capacitances.
+   * - switch_alone
+     - tt, ss_cold, ff_hot, each at 1.32 V and 0.55 V common mode
+     - DRC and LVS of the drawn switch, then the over-range tone on the
+       extracted switch alone, each side loaded by a 3.49 pF cap_cmim.
+   * - comparator, model_offset
+     - tt, ss_cold, ff_hot, 20 seeds at tt
+     - DRC and LVS of the drawn comparator, then its .noise estimate, and
+       its offset by bisection over 20 seeds of the kit's mismatch.
 
 Each planted fault below is a patch under tests/faults that is applied to a
 copy of the project. A fault passes when the run misses the row that it

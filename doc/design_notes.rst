@@ -65,7 +65,8 @@ set the balance: 7.57 ns of decision at ss_cold against the 8 ns budget, and
 405 uV rms of noise at ff_hot (bench comparator), above the 350 uV target and
 below the 600 uV limit. Larger capacitors trade along the same curve
 (53 fF: 365 uV and 9.4 ns; 63 fF: 316 uV and 11.9 ns), so the decision
-budget was kept.
+budget was kept. The drawn comparator's wiring later took that budget, and
+section 2.5 cut the capacitors to about 16 fF.
 
 2.2 Integration window of the noise estimate
 --------------------------------------------
@@ -89,6 +90,45 @@ series.
 
 With a NAND SR latch in place of the NOR latch the comparator bench counts
 10 hold errors at ss_cold and ff_hot; with the NOR latch it counts none.
+
+2.5 Drawn comparator
+--------------------
+
+The input pair is drawn in one row, dummy, A, B, B, A, dummy, each device
+two 5 um fingers, with the integration capacitors and the latch mirror
+images about the pair's axis. Four faults were met on the way to the
+configuration signoff/comparator.toml (development runs of its bench
+comparator, extracted):
+
+* The first drawing failed DRC (pSD gaps between fingers, Metal3 and
+  Metal4 minimum area, nBuLay spacing between ntaps, a Metal1 notch) and
+  LVS, because the tail's PCell takes w as the total of its two fingers.
+* At ss_cold the first extraction counted three hold errors and found no
+  1 mV decision. The drain and latch nets coupled unequally (drain_p to
+  latch_p 3.36 fF against 2.52 fF on the other side, clk_b to latch_n
+  2.64 fF against 1.20 fF), a systematic offset of 6 mV at tt that was 0
+  with the wiring capacitance removed. The pair's orientation, a clock
+  inverter split into mirrored halves, grounded shields and drain tracks
+  beside the PMOS row cured it.
+* At ff_hot three hold errors remained, because latch_p ran on the lower
+  channel track across the whole width. latch_p and latch_n now swap
+  tracks at the axis, and the systematic offset at tt fell to 0.2 mV.
+* With the 38 fF capacitors of section 2.1 the extracted comparator took
+  10.29 ns to decide at ss_cold, against the 8 ns of the own row: about
+  9 fF of wiring on each drain node and 8 fF on each latch node (1.3 and
+  1.9 ns of it, from scratch copies of the extraction). Moving the NOR
+  latch beside the axis and spacing the latch tracks was not enough, so the
+  capacitors went from 5 um to 3.2 um a side (about 16 fF): 7.23 ns at
+  ss_cold, with 448 uV rms of noise at ff_hot against the 600 uV row
+  (3.8 um gave 8.14 ns, 3.4 um 7.54 ns).
+
+The offset bench searched only +-0.8 mV with a staircase, so 14 of 20
+mismatch seeds printed nothing. It now bisects each threshold over
++-20 mV, and at tt over 20 seeds of the kit's mismatch the offset has a
+mean of 0.12 mV and a sigma of 2.91 mV, 1.49 LSB (bench model_offset,
+signoff/comparator.toml, development run). A reading of -3 nV on q was
+first taken for no reading at all; the test is now a threshold at
+-0.5 V.
 
 3. Sampling switch and DAC driver
 =================================
@@ -535,6 +575,29 @@ with the same package, decoupling and grid. The logic-to-analog buffers
 stay on VDD. With 0.5 Ohm in series with the chip's decoupling the package
 rang at about 200 MHz after every clock edge, and the first run took more
 than 40 minutes; with 2 Ohm each run takes about 30 minutes of CPU.
+
+4.10 Comparator powered up high in the power bench
+--------------------------------------------------
+
+In the clean-clone CI run of the commit "Hold the comparator in reset in
+the sampling deck" the power bench stopped at tt: the drawn comparator's q
+rose at 57 ns, while the supply ramps with PD high, and the bench refused
+a comparator that moves before the logic's run pauses at 1 us. The same
+had stopped it at ss_cold with the schematic comparator. While PD is high
+the logic holds its registers in reset and never samples q, so the replay
+now holds q at its level at PD's release, and a move between the release
+and the pause still stops the bench. The power bench at tt then read
+146.6 uA converting and 0.475 uA in power-down (development run, adc
+configuration).
+
+4.11 Comparator clocked in the sampling deck
+--------------------------------------------
+
+With the comparator in place of its 18 fF estimate and clocked at 28 MHz
+through the whole 32.5 us record, the sampling deck ran more than 30
+minutes at ss_cold without finishing, against about 4 minutes before. The
+switches open while comp_clk is low, so the deck now holds the comparator
+in reset, which loads the top plates as at the sampling instant.
 
 5. DAC unit array layout
 ========================
