@@ -571,10 +571,40 @@ logic would at 1.08 V.
 (bench supply, adc configuration with the extracted switch and array,
 schematic comparator, development runs.) Both shifts exceed the 0.25 LSB
 set for them, so the logic gets a supply pair of its own, VDDD and VSSD,
-with the same package, decoupling and grid. The logic-to-analog buffers
-stay on VDD. With 0.5 Ohm in series with the chip's decoupling the package
-rang at about 200 MHz after every clock edge, and the first run took more
-than 40 minutes; with 2 Ohm each run takes about 30 minutes of CPU.
+with the same package, decoupling and grid, and the logic-to-analog
+buffers stay on VDD. The bench now runs three decks at each corner: rails
+shorted, the logic on VDD and VSS, and the logic on VDDD and VSSD. Its
+rerun with the extracted switch, comparator and array and the power
+record of the drawn comparator (development runs of ``make supply``'s
+bench, adc configuration) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest shift, logic on VDD and VSS (LSB)
+     - Largest shift, logic on VDDD and VSSD (LSB)
+     - Codes moved of eight, shared / own pair
+   * - tt
+     - 0.314
+     - 0.155
+     - 0 / 4
+   * - ss_cold
+     - 0.372
+     - 0.148
+     - 1 / 0
+
+The shift is compared only in conversions whose codes agree with the
+shorted run, since one different decision moves every later comparison.
+With the logic's own pair the largest shift falls below the 0.25 LSB at
+both corners. At tt four of the eight codes still moved by one with the
+own pair, all outwards (42, 176, 310 and 981 against 43, 177, 311 and
+980), which the shift leaves out. The analog blocks' own current, the
+drivers' above all, still flows through the package on VSS, the DAC's low
+reference, and was not separated from the logic's in these runs. With
+0.5 Ohm in series with the chip's decoupling the package rang at about
+200 MHz after every clock edge, and the first run took more than 40
+minutes; with 2 Ohm each run takes 17 to 30 minutes of CPU.
 
 4.10 Comparator powered up high in the power bench
 --------------------------------------------------
@@ -898,8 +928,13 @@ of supply).
 
 The model's held transfer now comes from model_held.sp, which converts
 seven inputs (-1.0, -0.8913, -0.6, 0.03, 0.6, 0.8913 and +1.0 V) back to
-back in one transient with the comparator clocked, each conversion after
-one of the previous input, read at its first comparison and at cycle 16.
+back in one transient, each conversion after one of the previous input,
+read at its first comparison and at cycle 16. It ran with the comparator
+clocked at first, 160 to 190 s of CPU a corner, and it runs nine times in
+a CI run (the model and levels benches and the model's planted fault), so
+the comparator is now held in reset there, as in the linearity deck: 112 s
+at ss_cold, with the model's SNDR at 60.77 dB against 60.77 dB (model
+bench, ss_cold, development runs).
 It is typed out by benches/held_chain.py. Between conversions it keeps a
 gap of two cycles that the converter does not have, so that the last
 reading is clean. A conversion's held sample moves by about -5.4e-5 of

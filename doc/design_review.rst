@@ -303,8 +303,12 @@ unless it says otherwise.
        and the routed logic's current replayed on the macro's rails,
        against the same deck with the rails shorted (design notes,
        section 4.9).
-     - ``make supply``, run once outside CI at tt and ss_cold; its result
-       is in design notes section 4.9.
+     - ``make supply``, run outside CI at tt and ss_cold: the largest
+       shift of the comparator's input at a decision was 0.31 and
+       0.37 LSB with the logic on VDD and VSS, so the logic got its own
+       pair VDDD and VSSD (README, pin table), which gave 0.16 and
+       0.15 LSB; at tt four codes of eight still moved by one (design
+       notes, section 4.9).
    * - R22
      - The model's held transfer comes from a deck that converts back to
        back (design notes, section 6.9). The cause of the 0.39 LSB was the

@@ -21,7 +21,9 @@ from dataclasses import dataclass
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIGS = ["adc", "dac_array"]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9]+(?:_[A-Za-z0-9]+)*?)(?:[ _]sample[ _](?P<sample>\d+))?$")
+# a row with an 'at' key adds its settings, e.g. "ss_cold vdd=1.32 vicm=0.55"
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9]+(?:_[A-Za-z0-9]+)*?)(?:[ _]sample[ _](?P<sample>\d+))?"
+                   r"(?P<at>(?: [a-z_]+=[0-9.e+-]+)*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # what each bench simulates; the datasheet defines these terms

@@ -104,6 +104,15 @@ def test_missing_file_fails(tmp_path, missing):
     assert not out.exists()
 
 
+def test_values_of_a_row_with_settings(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nswitch_stress,ss_cold vdd=1.32 vicm=0.55,1.456,V,schematic\n")
+    assert figures.read_values(path) == {("switch_stress", "ss_cold"): [1.456]}
+    path.write_text("row,where,value,unit,netlist\nswitch_stress,ss_cold vdd=,1.456,V,schematic\n")
+    with pytest.raises(figures.FigureError):
+        figures.read_values(path)
+
+
 @pytest.mark.parametrize("line", ["dc_levels,tt,x,LSB,schematic", "dc_levels,tt,0.4", "no_such_row,tt,0.4,LSB,schematic",
                                   "dc_levels,tt,0.5,LSB,schematic"])
 def test_garbled_values_fail(tmp_path, line):
