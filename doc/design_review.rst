@@ -329,6 +329,14 @@ unless it says otherwise.
        the common mode at 0.55 V at every corner.
      - ``make crossings``, run once; its figures are in section 5.
 
+The drawn front end was simulated in the converter benches of that run:
+cells.spice of the levels run folder at tt holds "sample_switch, extracted
+by Magic", "dac_array, extracted by Magic" and "comparator, extracted by
+Magic" ahead of the schematic subcircuits of dac_driver, vcm_buffer, bias
+and digital_buffer, and the sampling, droop, idle, model and linearity run
+folders hold the same three extractions (switch_stress the switch and the
+array, as it has no comparator).
+
 5. Crossings of the ranges
 ==========================
 
