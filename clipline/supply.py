@@ -112,9 +112,13 @@ def decision_shifts(ideal, rails, vdd):
 
 
 def _decisions(ideal, rails, ready_edge, half):
-    """Differences of topp - topn between the runs at the conversion's comparator clock edges."""
-    edges = [when for when in levels.rising_edges(ideal["time"], ideal["xadc.xcore.comp_clk"], half)
-             if ready_edge - CONVERSION_CYCLES * 36e-9 < when < ready_edge]
+    """Differences of topp - topn between the runs at the comparator clock edges from the switches' opening to READY."""
+    times = ideal["time"]
+    opened = [when for when in levels.falling_edges(times, ideal["xadc.xcore.sample"], half) if when < ready_edge]
+    if not opened:
+        raise RecordError(f"the switches never opened before READY at {ready_edge * 1e9:.1f} ns")
+    edges = [when for when in levels.rising_edges(times, ideal["xadc.xcore.comp_clk"], half)
+             if opened[-1] < when < ready_edge]
     if len(edges) != COMPARISONS:
         raise RecordError(f"{len(edges)} comparisons before READY at {ready_edge * 1e9:.1f} ns, not {COMPARISONS}")
     shifts = []
