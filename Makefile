@@ -138,7 +138,7 @@ aperture: all
 # each block's shortest bench at the four crossings of the supply,
 # temperature and passives ranges that the locked corners leave out
 CROSSINGS        := ss_cold_high_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_high_wcs
-CROSSING_BENCHES := comparator vcm_loop startup droop sampling switch_stress
+CROSSING_BENCHES := comparator vcm_loop startup droop sampling switch_stress feedthrough
 
 crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings

@@ -55,36 +55,39 @@ vcompare comp_clk_logic 0 pwl(0 0
 * Every pair that moves takes the direction of pair 8: down (P to VSS) when
 * d9 is 1. Pair k moves after the falling edge of cycle 11-k and returns to
 * mid after the next falling edge when d_k differs from d9, else in cycle 13.
-* Pair 0 is never returned early, because no pair moves after d0.
+* Pair 0 is never returned early, because no pair moves after d0. With
+* at_once = 1, set by the deck, every pair that ends the conversion off mid
+* moves there with pair 8 and the others stay, which reaches the same final
+* state in fewer edges.
 .param v_up = {vdd*(1-d9)}
 .param v_dn = {vdd*d9}
 .param t13  = {t0+13.5*tclk+tlogic}
-.param on8 = {t0+3.5*tclk+tlogic}  off8 = {d8 == d9 ? t13 : on8+tclk}
-.param on7 = {t0+4.5*tclk+tlogic}  off7 = {d7 == d9 ? t13 : on7+tclk}
-.param on6 = {t0+5.5*tclk+tlogic}  off6 = {d6 == d9 ? t13 : on6+tclk}
-.param on5 = {t0+6.5*tclk+tlogic}  off5 = {d5 == d9 ? t13 : on5+tclk}
-.param on4 = {t0+7.5*tclk+tlogic}  off4 = {d4 == d9 ? t13 : on4+tclk}
-.param on3 = {t0+8.5*tclk+tlogic}  off3 = {d3 == d9 ? t13 : on3+tclk}
-.param on2 = {t0+9.5*tclk+tlogic}  off2 = {d2 == d9 ? t13 : on2+tclk}
-.param on1 = {t0+10.5*tclk+tlogic} off1 = {d1 == d9 ? t13 : on1+tclk}
-.param on0 = {t0+11.5*tclk+tlogic} off0 = {t13}
+.param on8 = {t0+3.5*tclk+tlogic}  off8 = {d8 == d9 ? t13 : on8+tclk} stays8 = {at_once ? (d8 == d9 ? 1 : 0) : 1}
+.param on7 = {at_once ? on8 : t0+4.5*tclk+tlogic}  off7 = {d7 == d9 ? t13 : on7+tclk} stays7 = {at_once ? (d7 == d9 ? 1 : 0) : 1}
+.param on6 = {at_once ? on8 : t0+5.5*tclk+tlogic}  off6 = {d6 == d9 ? t13 : on6+tclk} stays6 = {at_once ? (d6 == d9 ? 1 : 0) : 1}
+.param on5 = {at_once ? on8 : t0+6.5*tclk+tlogic}  off5 = {d5 == d9 ? t13 : on5+tclk} stays5 = {at_once ? (d5 == d9 ? 1 : 0) : 1}
+.param on4 = {at_once ? on8 : t0+7.5*tclk+tlogic}  off4 = {d4 == d9 ? t13 : on4+tclk} stays4 = {at_once ? (d4 == d9 ? 1 : 0) : 1}
+.param on3 = {at_once ? on8 : t0+8.5*tclk+tlogic}  off3 = {d3 == d9 ? t13 : on3+tclk} stays3 = {at_once ? (d3 == d9 ? 1 : 0) : 1}
+.param on2 = {at_once ? on8 : t0+9.5*tclk+tlogic}  off2 = {d2 == d9 ? t13 : on2+tclk} stays2 = {at_once ? (d2 == d9 ? 1 : 0) : 1}
+.param on1 = {at_once ? on8 : t0+10.5*tclk+tlogic} off1 = {d1 == d9 ? t13 : on1+tclk} stays1 = {at_once ? (d1 == d9 ? 1 : 0) : 1}
+.param on0 = {at_once ? on8 : t0+11.5*tclk+tlogic} off0 = {t13} stays0 = 1
 
-vup8 up8_logic 0 pwl(0 0 {on8} 0 {on8+100p} {v_up} {off8} {v_up} {off8+100p} 0)
-vup7 up7_logic 0 pwl(0 0 {on7} 0 {on7+100p} {v_up} {off7} {v_up} {off7+100p} 0)
-vup6 up6_logic 0 pwl(0 0 {on6} 0 {on6+100p} {v_up} {off6} {v_up} {off6+100p} 0)
-vup5 up5_logic 0 pwl(0 0 {on5} 0 {on5+100p} {v_up} {off5} {v_up} {off5+100p} 0)
-vup4 up4_logic 0 pwl(0 0 {on4} 0 {on4+100p} {v_up} {off4} {v_up} {off4+100p} 0)
-vup3 up3_logic 0 pwl(0 0 {on3} 0 {on3+100p} {v_up} {off3} {v_up} {off3+100p} 0)
-vup2 up2_logic 0 pwl(0 0 {on2} 0 {on2+100p} {v_up} {off2} {v_up} {off2+100p} 0)
-vup1 up1_logic 0 pwl(0 0 {on1} 0 {on1+100p} {v_up} {off1} {v_up} {off1+100p} 0)
-vup0 up0_logic 0 pwl(0 0 {on0} 0 {on0+100p} {v_up} {off0} {v_up} {off0+100p} 0)
+vup8 up8_logic 0 pwl(0 0 {on8} 0 {on8+100p} {v_up*stays8} {off8} {v_up*stays8} {off8+100p} 0)
+vup7 up7_logic 0 pwl(0 0 {on7} 0 {on7+100p} {v_up*stays7} {off7} {v_up*stays7} {off7+100p} 0)
+vup6 up6_logic 0 pwl(0 0 {on6} 0 {on6+100p} {v_up*stays6} {off6} {v_up*stays6} {off6+100p} 0)
+vup5 up5_logic 0 pwl(0 0 {on5} 0 {on5+100p} {v_up*stays5} {off5} {v_up*stays5} {off5+100p} 0)
+vup4 up4_logic 0 pwl(0 0 {on4} 0 {on4+100p} {v_up*stays4} {off4} {v_up*stays4} {off4+100p} 0)
+vup3 up3_logic 0 pwl(0 0 {on3} 0 {on3+100p} {v_up*stays3} {off3} {v_up*stays3} {off3+100p} 0)
+vup2 up2_logic 0 pwl(0 0 {on2} 0 {on2+100p} {v_up*stays2} {off2} {v_up*stays2} {off2+100p} 0)
+vup1 up1_logic 0 pwl(0 0 {on1} 0 {on1+100p} {v_up*stays1} {off1} {v_up*stays1} {off1+100p} 0)
+vup0 up0_logic 0 pwl(0 0 {on0} 0 {on0+100p} {v_up*stays0} {off0} {v_up*stays0} {off0+100p} 0)
 
-vdn8 dn8_logic 0 pwl(0 0 {on8} 0 {on8+100p} {v_dn} {off8} {v_dn} {off8+100p} 0)
-vdn7 dn7_logic 0 pwl(0 0 {on7} 0 {on7+100p} {v_dn} {off7} {v_dn} {off7+100p} 0)
-vdn6 dn6_logic 0 pwl(0 0 {on6} 0 {on6+100p} {v_dn} {off6} {v_dn} {off6+100p} 0)
-vdn5 dn5_logic 0 pwl(0 0 {on5} 0 {on5+100p} {v_dn} {off5} {v_dn} {off5+100p} 0)
-vdn4 dn4_logic 0 pwl(0 0 {on4} 0 {on4+100p} {v_dn} {off4} {v_dn} {off4+100p} 0)
-vdn3 dn3_logic 0 pwl(0 0 {on3} 0 {on3+100p} {v_dn} {off3} {v_dn} {off3+100p} 0)
-vdn2 dn2_logic 0 pwl(0 0 {on2} 0 {on2+100p} {v_dn} {off2} {v_dn} {off2+100p} 0)
-vdn1 dn1_logic 0 pwl(0 0 {on1} 0 {on1+100p} {v_dn} {off1} {v_dn} {off1+100p} 0)
-vdn0 dn0_logic 0 pwl(0 0 {on0} 0 {on0+100p} {v_dn} {off0} {v_dn} {off0+100p} 0)
+vdn8 dn8_logic 0 pwl(0 0 {on8} 0 {on8+100p} {v_dn*stays8} {off8} {v_dn*stays8} {off8+100p} 0)
+vdn7 dn7_logic 0 pwl(0 0 {on7} 0 {on7+100p} {v_dn*stays7} {off7} {v_dn*stays7} {off7+100p} 0)
+vdn6 dn6_logic 0 pwl(0 0 {on6} 0 {on6+100p} {v_dn*stays6} {off6} {v_dn*stays6} {off6+100p} 0)
+vdn5 dn5_logic 0 pwl(0 0 {on5} 0 {on5+100p} {v_dn*stays5} {off5} {v_dn*stays5} {off5+100p} 0)
+vdn4 dn4_logic 0 pwl(0 0 {on4} 0 {on4+100p} {v_dn*stays4} {off4} {v_dn*stays4} {off4+100p} 0)
+vdn3 dn3_logic 0 pwl(0 0 {on3} 0 {on3+100p} {v_dn*stays3} {off3} {v_dn*stays3} {off3+100p} 0)
+vdn2 dn2_logic 0 pwl(0 0 {on2} 0 {on2+100p} {v_dn*stays2} {off2} {v_dn*stays2} {off2+100p} 0)
+vdn1 dn1_logic 0 pwl(0 0 {on1} 0 {on1+100p} {v_dn*stays1} {off1} {v_dn*stays1} {off1+100p} 0)
+vdn0 dn0_logic 0 pwl(0 0 {on0} 0 {on0+100p} {v_dn*stays0} {off0} {v_dn*stays0} {off0+100p} 0)

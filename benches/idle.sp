@@ -20,6 +20,7 @@ idle  held sample after a 100 us idle against one without
 .param compare = 1  $ comparator clock: 1 as in a conversion, 0 held in reset
 
 .include front_end.spice
+.param at_once = 0
 .include ideal_moves.spice
 
 * ----------------------------------------------------------------------------

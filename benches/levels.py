@@ -8,7 +8,7 @@ import argparse
 import pathlib
 import sys
 
-from clipline import held, levels, modelrun, records
+from clipline import BITS, held, levels, modelrun, records
 from clipline.command import environment, prepared, report, run_decks
 from model import parameters
 
@@ -38,7 +38,8 @@ def measure(jobs):
     parameter_file = folder / "model_parameters.txt"
     parameters.write(parameter_file, values, f"the block runs of the levels bench at {environment('SIGNOFF_CORNER')}")
     (folder / "model_levels.txt").write_text("".join(f"{volts:.9f}\n" for volts, _ in points))
-    settings = {"levels": folder / "model_levels.txt", "held": folder / "model_held_levels.txt"}
+    settings = {"levels": folder / "model_levels.txt", "held": folder / "model_held_levels.txt",
+                "residues": folder / "model_residues.txt"}
     codes = modelrun.convert(folder, modelrun.icarus(folder), parameter_file, "model_levels", "levels", settings)
     if len(codes) != LEVELS:
         raise modelrun.RecordError(f"the model converted {len(codes)} levels, not {LEVELS}")
@@ -52,7 +53,25 @@ def measure(jobs):
         found[f"held{index}_mv"] = 1e3 * theirs
         found[f"model_held{index}_mv"] = 1e3 * ours
     found["held_error_lsb"] = levels.held_error_lsb(model_held, transistors)
+
+    # comparator inputs of one level, decision by decision, as log lines only
+    residues = held.read_values(folder / "model_residues.txt", LEVELS * BITS)
+    model_inputs = [residues[index:index + BITS] for index in range(0, len(residues), BITS)]
+    transistor_inputs = sorted(levels.decision_inputs(table, vdd, BITS))
+    chosen = shown_level(codes, points, model_inputs, values["offset_v"])
+    volts, code, inputs = transistor_inputs[chosen]
+    for line in levels.decision_table(volts, code, inputs, codes[chosen], model_inputs[chosen], values["offset_v"]):
+        print(line)
     return found
+
+
+def shown_level(codes, points, model_inputs, offset):
+    """The level whose codes differ most, or, where all agree, the one that came nearest a transition in the model."""
+    differences = [abs(model - code) for model, (_, code) in zip(codes, points)]
+    if max(differences) > 0:
+        return differences.index(max(differences))
+    nearest = [min(abs(residue - offset) for residue in inputs) for inputs in model_inputs]
+    return nearest.index(min(nearest))
 
 
 def main(argv):

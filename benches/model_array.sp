@@ -86,7 +86,9 @@ xarray_n topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 dac_array
 * One group is driven at a time, and the current into its side's top-plate
 * source gives the group's capacitance. Driving the top plate itself with
 * every other net held gives its total, parasitics and the other side's
-* coupling included.
+* coupling included. The current that the P plate drives into the N plate's
+* source gives that coupling alone. A DAC step moves the two plates in
+* opposite directions, so the coupling enters the differential step twice.
 .control
 set num_threads=1
 let omega = 2*pi*1e6
@@ -104,6 +106,13 @@ foreach side p n
   echo "cap_{$side}_top = $&cap"
   alter vtop_$side acmag = 0
 end
+
+* coupling between the top plates
+alter vtop_p acmag = 1
+ac lin 1 1e6 1e6
+let cap = 1e15*imag(i(vtop_n)/v(topp))/omega
+echo "cap_coupling = $&cap"
+alter vtop_p acmag = 0
 .endc
 
 .end

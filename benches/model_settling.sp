@@ -88,7 +88,7 @@ vidle_dn0 dn0_logic 0 0
 * of the step at the two comparison edges are the model's first and second.
 .control
 set num_threads=1
-save topp topn vcm
+save topp topn vcm vref
 let tclk  = 35.714e-9
 let fall0 = 1.5*tclk
 tran 0.5n 1.39u 0 2n
@@ -99,6 +99,16 @@ if vcm_v > 10
   echo "model_settling: Vcm not measured"
 else
   print vcm_v
+end
+
+* The drivers' reference sits below its source by the Vcm buffer's divider
+* current in the 50 Ohm, as at the converter's pin.
+let vref_v = 1e3
+meas tran vref_v find v(vref) at=$&fall0 > /dev/null
+if vref_v > 10
+  echo "model_settling: VREF not measured"
+else
+  print vref_v
 end
 let j = 0
 while j < 9

@@ -38,6 +38,7 @@ def measure(jobs):
         "enob": (sndr - 1.76) / 6.02,
         "noise_uv": 1e6 * values["noise_v"],
         "offset_uv": 1e6 * values["offset_v"],
+        "feedthrough_ppm": 1e6 * values["feedthrough"],
         "pair8_residual_lsb": pair_residual(values, 8),
         "vcm_v": values["vcm_v"],
     }

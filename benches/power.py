@@ -91,7 +91,10 @@ def deck(name, folder, header, netlist, vdd):
     # The converting logic run of the routed netlist took 1290 s at reltol 1e-4, past the
     # 20 minutes that a run may take, and 617 s at 1e-3 with the same code and 1.7 % more
     # logic current (75.4 and 76.7 uA at tt). The power-down runs keep 1e-4.
-    solver = ".option klu reltol=1e-3" if name == "logic_converting" else ".option klu"
+    # The converting run also shunts every node with 1 Tohm: with the series switch's
+    # decisions it stopped at 1.47 us with "timestep too small" on an inner node of the
+    # logic, and ran through with the shunt, which draws at most a few nA of the 76 uA.
+    solver = ".option klu reltol=1e-3 rshunt=1e12" if name == "logic_converting" else ".option klu"
     body += [
         f".param release={release:.6g}",
         f'.include "{FRAGMENTS / "power_drive.spice"}"',

@@ -80,9 +80,11 @@ save vinp vinn topp topn sample vdd
 + xswitch_p.gate xswitch_p.boost_top xswitch_p.boost_bottom xswitch_p.gate_drive
 + xswitch_p.discharge xswitch_p.sample_b xswitch_p.sample_late xswitch_p.bottom_hold
 + xswitch_p.hold_mid xswitch_p.late_b xswitch_p.late_foot xswitch_p.cascode_mid
++ xswitch_p.middle xswitch_p.release_b xswitch_p.release_foot xswitch_p.middle_release
 + xswitch_n.gate xswitch_n.boost_top xswitch_n.boost_bottom xswitch_n.gate_drive
 + xswitch_n.discharge xswitch_n.sample_b xswitch_n.sample_late xswitch_n.bottom_hold
 + xswitch_n.hold_mid xswitch_n.late_b xswitch_n.late_foot xswitch_n.cascode_mid
++ xswitch_n.middle xswitch_n.release_b xswitch_n.release_foot xswitch_n.middle_release
 tran 1n 4.52u
 
 * drain, gate, source, bulk of every switch device
@@ -107,6 +109,10 @@ foreach side p n
   let late_b      = v(xswitch_{$side}.late_b)
   let late_foot   = v(xswitch_{$side}.late_foot)
   let cascode_mid = v(xswitch_{$side}.cascode_mid)
+  let middle      = v(xswitch_{$side}.middle)
+  let release_b   = v(xswitch_{$side}.release_b)
+  let release_ft  = v(xswitch_{$side}.release_foot)
+  let release     = v(xswitch_{$side}.middle_release)
   let sample_in   = v(sample)
   let supply      = v(vdd)
 
@@ -121,7 +127,14 @@ foreach side p n
   let oxide = pmax(oxide, terminals(hold_mid,    sample_in,   vss))
   let oxide = pmax(oxide, terminals(bottom_hold, sample_in,   supply))
   let oxide = pmax(oxide, terminals(bottom_hold, sample_late, supply))
-  let oxide = pmax(oxide, terminals(top,         gate,        vin))
+  let oxide = pmax(oxide, terminals(middle,      gate,        vin))
+  let oxide = pmax(oxide, terminals(top,         gate,        middle))
+  let oxide = pmax(oxide, terminals(release_b,   sample_in,   vss))
+  let oxide = pmax(oxide, terminals(release_b,   sample_in,   release_ft))
+  let oxide = pmax(oxide, terminals(release_ft,  vss,         supply))
+  let oxide = pmax(oxide, terminals(release,     release_b,   vss))
+  let oxide = pmax(oxide, terminals(release,     release_b,   supply))
+  let oxide = pmax(oxide, terminals(middle,      release,     supply))
   let oxide = pmax(oxide, terminals(boost_top,   gate,        supply))
   let oxide = pmax(oxide, terminals(boost_bot,   bottom_hold, vss))
   let oxide = pmax(oxide, terminals(gate,        gate_drive,  boost_top))
@@ -145,7 +158,14 @@ foreach side p n
   let bulk = pmax(bulk, to_bulk(hold_mid,    sample_in,   vss,       vss))
   let bulk = pmax(bulk, to_bulk(bottom_hold, sample_in,   supply,    supply))
   let bulk = pmax(bulk, to_bulk(bottom_hold, sample_late, supply,    supply))
-  let bulk = pmax(bulk, to_bulk(top,         gate,        vin,       vss))
+  let bulk = pmax(bulk, to_bulk(middle,      gate,        vin,       vss))
+  let bulk = pmax(bulk, to_bulk(top,         gate,        middle,    vss))
+  let bulk = pmax(bulk, to_bulk(release_b,   sample_in,   vss,       vss))
+  let bulk = pmax(bulk, to_bulk(release_b,   sample_in,   release_ft, supply))
+  let bulk = pmax(bulk, to_bulk(release_ft,  vss,         supply,    supply))
+  let bulk = pmax(bulk, to_bulk(release,     release_b,   vss,       vss))
+  let bulk = pmax(bulk, to_bulk(release,     release_b,   supply,    supply))
+  let bulk = pmax(bulk, to_bulk(middle,      release,     supply,    supply))
   let bulk = pmax(bulk, to_bulk(boost_top,   gate,        supply,    boost_top))
   let bulk = pmax(bulk, to_bulk(boost_bot,   bottom_hold, vss,       vss))
   let bulk = pmax(bulk, to_bulk(gate,        gate_drive,  boost_top, boost_top))

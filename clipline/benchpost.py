@@ -47,7 +47,11 @@ def _held_change(bench, header, count, figure):
 
 
 def post_droop():
-    _held_change("droop", ["volts", "first", "last", "residue"], DROOP_INPUTS, "droop_lsb")
+    rows = held.read_readings(_folder() / "droop.txt", held.DROOP_HEADER, DROOP_INPUTS)
+    worst_lsb, worst_input, returned_lsb = held.droop(rows)
+    print(f"droop_lsb = {worst_lsb:.4f}")
+    print(f"droop_input_v = {worst_input:.4f}")
+    print(f"after_return_lsb = {returned_lsb:.4f}")
 
 
 def post_idle():

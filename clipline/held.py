@@ -39,6 +39,34 @@ def worst_change(rows):
     return abs(later - earlier) / LSB_V, volts
 
 
+# ----------------------------------------------------------------------------
+# Droop against a reference run
+# ----------------------------------------------------------------------------
+DROOP_HEADER = ["volts", "first", "last", "reference_first", "reference_last", "after"]
+
+
+def droop(rows):
+    """Worst droop in LSB and its input, and the worst change up to the reading after the return, in LSB.
+
+    Each row holds an input's held sample at the first and the last
+    comparison, the same two of a reference run with the same moves and no
+    leak, and the conversion's reading after its pairs returned to Vcm. The
+    plates move by the conversion between the first and last comparison, so
+    the droop is the conversion's change less the reference's. Both runs
+    must have converged by the last comparison.
+    """
+    if not rows:
+        raise RecordError("no held samples")
+    for volts, first, last, reference_first, reference_last, _ in rows:
+        for run, value in (("conversion", last), ("reference", reference_last)):
+            if abs(value) > CONVERGED_V + CONVERGED_SHARE * abs(volts):
+                raise RecordError(f"the {run} of {volts} V left {value * 1e3:.2f} mV, so its plates did not converge")
+    changes = [((last - first) - (reference_last - reference_first), volts) for volts, first, last, reference_first, reference_last, _ in rows]
+    worst_v, worst_input = max(changes, key=lambda change: abs(change[0]))
+    returned_v = max(abs(after - first) for _, first, _, _, _, after in rows)
+    return abs(worst_v) / LSB_V, worst_input, returned_v / LSB_V
+
+
 def read_values(path, count):
     """Exactly count numbers, one a line, all finite (the model's held samples)."""
     path = pathlib.Path(path)

@@ -69,23 +69,60 @@ def timed_conversions(table, vdd, sample_column="xadc.xcore.sample"):
     return found
 
 
-def held_samples(table, vdd, sample_column="xadc.xcore.sample"):
-    """(input volts, held volts) for every READY rise, the held top-plate difference read just before the first comparison."""
+def comparisons(table, vdd, sample_column):
+    """(READY edge, input volts, code, comparator clock edges since the switches opened) for every conversion."""
     times, half = table["time"], vdd / 2
     openings = falling_edges(times, table[sample_column], half)
     clocks = rising_edges(times, table["xadc.xcore.comp_clk"], half)
-    found = []
-    for edge, volts, _ in timed_conversions(table, vdd, sample_column):
+    for edge, volts, code in timed_conversions(table, vdd, sample_column):
         opened = [when for when in openings if when < edge][-1]
         compared = [when for when in clocks if opened < when < edge]
         if not compared:
             raise RecordError(f"no comparison between the opening at {opened * 1e9:.1f} ns and READY")
-        at = compared[0] - HELD_LEAD_S
-        if at <= opened:
+        if compared[0] - HELD_LEAD_S <= opened:
             raise RecordError(f"the first comparison at {compared[0] * 1e9:.1f} ns follows the opening too closely")
-        held = value_at(times, table["xadc.xcore.topp"], at) - value_at(times, table["xadc.xcore.topn"], at)
-        found.append((volts, held))
+        yield edge, volts, code, compared
+
+
+def difference(table, at):
+    return value_at(table["time"], table["xadc.xcore.topp"], at) - value_at(table["time"], table["xadc.xcore.topn"], at)
+
+
+def held_samples(table, vdd, sample_column="xadc.xcore.sample"):
+    """(input volts, held volts) for every READY rise, the held top-plate difference read just before the first comparison."""
+    return [(volts, difference(table, compared[0] - HELD_LEAD_S))
+            for _, volts, _, compared in comparisons(table, vdd, sample_column)]
+
+
+def decision_inputs(table, vdd, count, sample_column="xadc.xcore.sample"):
+    """(input volts, code, [top-plate difference before each of count comparisons]) for every conversion.
+
+    Each difference is read HELD_LEAD_S before its comparator clock edge, as
+    the held sample is.
+    """
+    found = []
+    for _, volts, code, compared in comparisons(table, vdd, sample_column):
+        if len(compared) != count:
+            raise RecordError(f"{len(compared)} comparisons before READY, not {count}")
+        found.append((volts, code, [difference(table, when - HELD_LEAD_S) for when in compared]))
     return found
+
+
+def decision_table(volts, transistor_code, transistors, model_code, model, offset):
+    """Lines comparing the comparator inputs of one conversion, transistors against model, in mV and LSB.
+
+    The bit that each side took is its code's bit of that comparison.
+    """
+    if len(transistors) != BITS or len(model) != BITS:
+        raise RecordError(f"{len(transistors)} and {len(model)} comparisons, not {BITS}")
+    lines = [f"decisions at {volts:+.5f} V: transistors {transistor_code}, model {model_code}, "
+             f"model offset {offset * 1e3:+.3f} mV",
+             f"{'bit':>4} {'transistors_mv':>15} {'model_mv':>10} {'difference_lsb':>15} {'taken':>6}"]
+    for index, (theirs, ours) in enumerate(zip(transistors, model)):
+        bit = BITS - 1 - index
+        taken = f"{(transistor_code >> bit) & 1}/{(model_code >> bit) & 1}"
+        lines.append(f"{bit:>4} {theirs * 1e3:>15.4f} {ours * 1e3:>10.4f} {(theirs - ours) / LSB_V:>15.4f} {taken:>6}")
+    return lines
 
 
 def held_error_lsb(model, transistors):

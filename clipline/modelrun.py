@@ -23,10 +23,11 @@ BLOCKS = {
     "comparator": ("benches/comparator.sp", False),
     "model_offset": ("benches/model_offset.sp", False),
     "model_array": ("benches/model_array.sp", False),
+    "feedthrough": ("benches/feedthrough.sp", False),
 }
 
 # the model and levels benches' runs
-MODEL_BLOCKS = ["model_held", "model_settling", "comparator", "model_offset", "model_array"]
+MODEL_BLOCKS = ["model_held", "model_settling", "comparator", "model_offset", "model_array", "feedthrough"]
 
 
 def block_decks(folder, header, netlist, names=None):

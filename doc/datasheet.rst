@@ -53,8 +53,10 @@ The macro contains the blocks listed below.
      - Function
    * - sample_switch
      - Bootstrapped NMOS switch of the classic five-switch type, with a
-       cascode in the gate discharge path. Its boost capacitor stays
-       charged in power-down.
+       cascode in the gate discharge path. Its main switch is two devices
+       in series whose middle node is held at VDD while open, so the held
+       plate neither leaks into a low input nor follows the input. Its
+       boost capacitor stays charged in power-down.
    * - dac_array
      - One side of 512 cap_cmim units of 2 by 2 um (b8 to b0 and one unit
        at Vcm) in common centroid inside a ring of dummies. It is the drawn
@@ -498,7 +500,7 @@ logic runs in Icarus.
 * The top-plate parasitic of the drawn array is 35.6 fF, about 1.0 % of
   its capacitance at tt (dac_array bench, signoff/dac_array.toml), and
   with the switch's and the comparator's own it sets a gain error near
-  1.9 % at ff_hot, above the 1.5 % aimed at (design notes, section 5.6).
+  1.8 % at ff_hot, above the 1.5 % aimed at (design notes, section 5.6).
 * The density rules M5.k and Slt.i are not checked on the array, which
   exceeds both. They must be met where the array is placed, by fill
   exclusion and slits in the Metal4 shield (design notes, section 5.5).
@@ -510,11 +512,12 @@ logic runs in Icarus.
 * The operating point of the levels bench converges only through
   ngspice's transient fallback, which each run notes (design notes,
   section 4.1). The wake bench's converges directly (section 4.8).
-* The held samples droop by 1.25 LSB from the first comparison to the
-  last at ff_hot at the ends of the range (+-1.0 V), against the 0.5 LSB
-  of the own row droop, which stays open (design notes, section 3.13).
-  With that front end the linearity bench's DNL at ff_hot exceeds 0.5 LSB
-  on some seeds (section 6.10).
+* At ff_hot and the ends of the range the low plate sits below ground
+  until the first move lifts it, and the series switch's plate device
+  leaks into it from the held middle node. The held samples droop by
+  about 0.18 LSB from the first comparison to the last there, within the
+  own row's 0.5 LSB (design notes, section 3.15). The droop bench resolves
+  about 0.025 LSB (section 3.16).
 * The comparator's offset at tt over 20 seeds of the kit's mismatch has
   a sigma of about 1.5 LSB (bench model_offset, signoff/comparator.toml).
   A differential offset shifts every code alike and is not trimmed.
@@ -524,14 +527,14 @@ logic runs in Icarus.
 * The logic in the whole-converter benches has a fixed 3.5 ns delay at
   every corner, which the logic_delay row holds against the routed cells.
   The logic's current comes from the routed cells without their wires.
-* The model agrees with the transistors on the eight levels to 1 LSB at
-  ss_cold, the row's limit, while their held samples agree to a few
-  hundredths of an LSB, so the difference lies after the sample and was
-  not traced (design notes, section 6.9).
+* The model's codes can still differ by one from the transistors' at a
+  level that lies within about 0.01 LSB of a code transition, at the
+  model's resolution (design notes, section 6.11).
 * The linearity bench takes the comparator as ideal, and its front-end
-  deck interpolates the droop between 0.6 and 1.0 V, which overstates it
-  near 0.9 V (design notes, section 6.10).
+  deck takes two held points a seed (0.6 and 1.0 V), mirrored, between
+  which the held transfer and droop are interpolated (design notes,
+  section 6.10).
 * The logic's converting record of the power bench runs at reltol 1e-3,
-  which reads its current 1.7 % high against a run at 1e-4 (design notes,
-  section 4.2).
+  which reads its current 1.7 % high against a run at 1e-4, with a 1 Tohm
+  shunt on every node (design notes, sections 4.2 and 4.12).
 * The three corners of section 4 are the only ones that CI simulates.

@@ -325,7 +325,7 @@ The series switch also needs about six more devices, a 20 um boost
 capacitor and gives 193 to 349 ohm at ss_cold, so it was not adopted. The
 row stays open at ff_hot in signoff/pending with its best figure, until
 the deck reads the held charge at the last comparison and the series
-switch is drawn.
+switch is drawn. Both came later (sections 3.15 and 3.16).
 
 3.14 Drawn switch
 -----------------
@@ -340,6 +340,106 @@ from the pass devices to the main switch first gave a sampled SFDR of
 every device on the boosted gate beside the main switch it reads 74.1 dB
 at both (bench sampling, development runs with the switch's extraction),
 against 81.3 and 83.2 dB on the schematic.
+
+3.15 Series switch
+------------------
+
+Each side's main switch is now two devices in series, xmain_input from the
+input to a middle node and xmain_top from the middle node to the plate,
+with one boosted gate. While the switch is open a PMOS holds the middle
+node at VDD, so the plate's device has its gate at least a plate voltage
+below its source and the input's device leaks into the middle node only.
+The hold turns on a few nanoseconds after sample falls, through a delay
+with a long PMOS, so that it never feeds the plate through a switch still
+conducting.
+
+The first schematic read 1.70 V of switch stress at ss_cold on the
+over-range tone (switch_alone, development run). The gate's fall coupled
+the floating middle node down to -0.38 V at the hold through both devices'
+overlap, which turned the plate's device back on, and its rise at the
+start of tracking lifted the middle node to 2.0 V. A 10 um square cap_cmim
+from the middle node to VSS holds it within -0.07 and 1.39 V. The two
+devices then loaded the gate three times as much as the single device, the
+gate fell later and the input device stood 1.500 V above the grounded boost
+plate. A gate discharge half as wide again (diode and upper cascode 6 um,
+lower cascode 12 um, pull-down 3 um) and a sample_b inverter half as wide
+again brought it to 1.454 V. Two 10 um main devices in place of 12 um
+gave 1.481 V and were not kept.
+
+The plate's device still leaks from the held middle node while its plate
+sits below ground, which happens at the ends of the range at ff_hot until
+the first move lifts the low plate, half a cycle after the first
+comparison. With 12 um devices in 2 um fingers the droop read 0.27 LSB at
+ff_hot and -1.0 V. The plate's device is now 8 um in 1 um fingers, which
+leak less per um, and the input's 16 um in 2 um fingers. The droop reads
+0.18 LSB there and the sampled SFDR rose from 81.0 to 83.2 dB at ss_cold
+(85.2 dB at ff_hot), since the smaller device on the plate injects less
+charge. The boost capacitor grew from 14.1 to 18 um square for the larger
+gate. Figures of this section come from development runs of the droop and
+sampling benches of the adc configuration with the schematic switch and
+the extracted array and comparator, and of switch_alone on the schematic.
+
+3.16 Droop read at the last comparison
+--------------------------------------
+
+The droop deck took its second reading after every pair had returned to
+Vcm, in a phase that no conversion reaches before it samples again. With
+the series switch the low plate then sits below ground for 2.5 cycles and
+the held middle node leaks into it, 2.0 LSB at ff_hot and -1.0 V, while the
+change up to the last comparison is under 0.2 LSB. The deck now reads the
+held sample at the first and at the last comparison and subtracts the
+change of a reference conversion of the same input. A first reference,
+with the inputs moved to vicm after the hold, was blind to the series
+switch's own leak, which flows from the middle node and not from the
+input. The reference therefore converts at half the supply as common mode,
+where no plate falls below 40 mV, with every pair moved at once to the
+conversion's final state. At tt, where nothing leaks, the two runs part by
+at most 0.024 LSB over the nine inputs, the resolution of the figure. The
+reading after the return is printed as a residue only.
+
+The model's held-transfer deck (benches/held_chain.py) reads the same way.
+Each conversion now takes the converter's 14 periods, and one reference
+conversion a magnitude of input runs after the chain in 7 periods, so the
+model's droop spans the nine periods from the first comparison to the last.
+The linearity bench's short deck moves every pair at once, so its plates
+stand still but for that one move, and its droop is read in two stretches
+without a reference: up to the move, and from the settled plates to the
+last comparison, whose rate also stands for the 2.5 periods of settling
+between. References there had doubled its CPU at ff_hot, from 14 to 30 s a
+seed, which the 60 runs of a CI run could not afford.
+
+3.17 Series switch drawn compact
+--------------------------------
+
+The series switch is drawn in 31.7 by 21.9 um (695 um2 against 2,905 um2
+for the one-row drawing). Three rows of the kit's transistors lie under the
+two MIM capacitors, and every net runs on short Metal3 tracks over its own
+row and changes rows on Metal4 straps. The bottom row carries the two main
+devices at the right edge, at the top-plate pin, with the NMOS on the
+boosted gate to their left under the boost capacitor, whose Metal5 bottom
+plate covers them. The middle row holds the PMOS of the switch's logic and
+the boost_top well with top_pass and charge_top. The top row holds the
+logic's NMOS, the release chain and the middle hold, under the middle
+capacitor, whose bottom plate is tied to VSS. The input enters at the left
+edge on the lowest track and ends at the input device. The top plate's
+strips leave the main device and the clamp downwards, to one track below
+the row that runs to the right edge, so no input wiring lies beside or
+under the top net and no track crosses the block.
+
+Two tracks first lay beside sample and were kicked by it at every edge:
+release_b, which took the release chain to 1.484 V, and gate_drive, which
+took top_pass to 1.464 V. Both were moved away, and the switch's own row
+reads 1.448 V at ss_cold against 1.453 V for the schematic in the same
+deck (configuration sample_switch, development run).
+
+The extraction gives the top net 2.3 fF of wiring against 9.0 fF before,
+0.003 fF of it to vin against 6.2 fF, and the boosted gate 3.7 fF to nets
+that do not move with it against 7.9 fF. The held switch loads the top
+plate with 10.1 fF at ff_hot in an AC run of the extracted cell (16.8 fF
+for the one-row drawing in the same run, 7.0 fF for the schematic
+devices, of which about 4.5 fF is the plate's main device and 2.5 fF the
+clamp). The 6 fF aimed at is therefore out of reach with these two
+devices at their sizes, and is not met.
 
 4. Converter and benches
 ========================
@@ -629,6 +729,18 @@ minutes at ss_cold without finishing, against about 4 minutes before. The
 switches open while comp_clk is low, so the deck now holds the comparator
 in reset, which loads the top plates as at the sampling instant.
 
+4.12 Logic run stopped on a time step
+-------------------------------------
+
+With the series switch's decisions replayed, the power bench's converting
+logic run (reltol 1e-3, KLU) stopped at 1.47 us with "timestep too small"
+on an inner node of the routed logic at tt (development run with the
+schematic switch). The same deck without the pause for the comparator's
+record ran through, and the stop came back exactly with the pause, so the
+failure is a property of the solver's path, not of the logic. A 1 Tohm
+shunt on every node (rshunt) let the run finish, and the converting run
+now carries it. It draws at most a few nA against the logic's 76 uA.
+
 5. DAC unit array layout
 ========================
 
@@ -805,6 +917,18 @@ The next steps are a switch drawn with the top and vin wiring apart, and a
 comparator pair of less width, which would trade noise
 (448 uV at ff_hot against the 600 uV row) for input capacitance.
 
+The compact series switch (section 3.17) was the fourth attempt. Its
+held load on the top plate is 10.1 fF at ff_hot in an AC run of its
+extraction, against 16.8 fF for the one-row drawing in the same run (which
+the table above splits into 9.0 fF of wiring and about 4 fF of devices,
+an estimate that fell short by about 4 fF). The gain error reads 1.780 %
+at ff_hot (bench levels, ff_hot, adc configuration, development run with
+the extracted series switch, comparator and array), so about 0.1 % was
+won back and the 1.5 % aimed at is still not reached. Of the switch's
+10.1 fF, 7.0 fF is its devices, mostly the plate's main device and the
+clamp, and the comparator's 12.7 fF and the array's 35.6 fF are now the
+larger terms.
+
 6. Real-number model
 ====================
 
@@ -969,3 +1093,118 @@ against 2714 uV with the whole hold (scratch runs, no mismatch), so the
 hold went back to 13 cycles. Clocking the comparator in this deck took
 37.9 s against 14.2 s in reset. The deck adds 14 to 22 s of CPU a run, 60
 runs in all.
+
+6.11 The array's step against its capacitance ratios
+----------------------------------------------------
+
+The levels bench prints the comparator's input at each of the ten
+decisions of one level, on the transistors 1 ns before each comparator
+clock edge and in the model at the same decision. The level shown is the
+one whose codes differ most, or, where all agree, the one that comes
+nearest a transition in the model.
+
+On the old drawn switch at tt this print showed two terms that the model
+lacked (levels bench, development run). After pair 8 moved, the
+transistors stood 0.13 to 0.16 LSB nearer zero, and the difference
+followed the array's total move, so every step was about 0.06 % shorter
+than the capacitance ratios give. From the fifth comparison on, the seven
+levels that have a successor gained a further 0.21 to 0.25 LSB, because
+the levels deck steps to the next level 3.5 ns before that comparison and
+that switch passed 1.76e-3 of the step to the held plates. At the last
+decision six levels then lay 0.05 to 0.44 mV above the model's residue,
+across the comparator's threshold, and model_agreement read 1 LSB. The
+threshold itself agreed with the offset deck's 0.195 mV, because the
+transistors decided 0 at 0.160 mV and 1 at 0.246 mV.
+
+The shorter step has two causes, and the model now takes both from block
+runs at its corner. The comparator couples the two top plates (1.18 fF
+at tt, and none with the comparator left out of the array deck). A
+differential step charges that coupling from both sides, so pair k moves
+the difference by C_k VREF / (C_top + C_c) rather than C_k VREF / C_top.
+The Vcm buffer's divider also draws about 5 uA through the reference's
+50 Ohm, so the drivers switch to 0.99974 V instead of 1.0 V. The array
+deck prints the coupling and the settling deck the drivers' reference.
+The model bench's level mode takes the next level once the fourth
+comparison of a conversion is over, as the levels deck does, so that the
+model's feedthrough term sees the same step.
+
+The model's step of pair 8 with both terms is compared below with the
+step that the settling deck reads, together with the largest difference
+between transistors and model over the decisions after the first (levels
+bench, development runs, series switch drawn). The second runs followed
+a new drawing of the switch and a new front-end deck. The figures before
+are those of the same runs with the model given no coupling and the
+pin's reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Coupling (fF)
+     - Drivers' VREF (V)
+     - Pair 8 step, model before / after / settling deck (V)
+     - Largest difference before / after (LSB)
+     - model_agreement before / after (LSB)
+   * - tt
+     - 1.18
+     - 0.99974
+     - 0.490964 / 0.490675 / 0.490675
+     - 0.27 / 0.027
+     - 0 / 0
+   * - ss_cold
+     - 1.14
+     - 0.99977
+     - 0.492225 / 0.491963 / 0.491962
+     - 0.24 / 0.034
+     - 1 / 0
+   * - ff_hot
+     - 1.84
+     - 0.99972
+     - 0.490904 / 0.490488 / 0.490427
+     - 0.85 / 0.46
+     - 1 / 1
+   * - tt, second run
+     - 1.18
+     - 0.99974
+     - 0.491976 / 0.491687 / 0.491687
+     - 0.26 / 0.041
+     - 1 / 1
+   * - ss_cold, second run
+     - 1.14
+     - 0.99977
+     - 0.492588 / 0.492326 / 0.492326
+     - 0.24 / 0.029
+     - 0 / 0
+   * - ff_hot, second run
+     - 1.84
+     - 0.99972
+     - 0.491335 / 0.490918 / 0.490859
+     - 0.34 / 0.070
+     - 1 / 0
+
+On the old switch at tt, with its feedthrough of 1.76e-3 (feedthrough
+deck), the model gives the transistors' eight codes, and the last
+decisions agree within 0.013 LSB.
+
+In the second run at tt the transistors read 445 and the model 444 at
+-0.12857 V. The last residue there is 0.2098 mV on the transistors and
+0.1935 mV in the model, against the offset deck's 0.1953 mV, so the level
+lies 0.008 LSB from a transition and the two differ by 0.008 LSB. Of
+that, 0.006 LSB is in the held sample and 0.003 LSB comes over the
+conversion, about the droop of -5.8 uV that the model interpolates
+linearly between its inputs of -0.6 and 0.03 V. Without the two terms
+the model reads 979 against 980 at +0.9 V in the same run. The offset deck
+with 16 trials of bisection in place of 12 gives 0.1965 mV, with presets
+of 50 mV or 2 mV alike. Over the three runs at tt the converter's nearest
+decisions on either side of that offset were 0 at 0.160 mV and 1 at
+0.210 mV.
+
+In the first run at ff_hot the difference grew by about 0.06 LSB each
+period from the third comparison, in proportion to the input (-0.45 LSB
+at the last decision of -0.9 V, +0.46 LSB at +0.9 V). The model's held
+plates drifted there by 3.5 uV/ns at -0.9 V, from the change that the
+front-end deck of that run read between the first comparison and cycle 16
+of a 16-cycle conversion, while the converter's drifted by about
+0.1 uV/ns. The second run's front-end deck no longer gives that drift.
+The model bench's SNDR at tt moves from 59.913 to 59.922 dB with the two
+terms (its block runs, the model rerun without them).

@@ -284,10 +284,10 @@ unless it says otherwise.
        Three remedies for the switch's leakage were tried and none was
        adopted (design notes, section 3.13). The linearity bench takes the
        corner's front end from its own short deck (section 6.10).
-     - bench droop (own row droop, 0.5 LSB) at every corner: open at
-       ff_hot and listed in signoff/pending with its best figure; bench
-       linearity at every corner with the corner's front end (own row
-       dnl_corners open at ff_hot, listed).
+     - bench droop (own row droop, 0.5 LSB) at every corner, met since
+       the series switch (R25 in section 6); bench linearity at every
+       corner with the corner's front end (own rows inl_corners and
+       dnl_corners).
    * - R20
      - The array's Metal4 shield is slotted under the column gaps and the
        dummy row under the top-plate header keeps only its Metal5 plate:
@@ -407,3 +407,120 @@ section 3.13), listed in signoff/pending. The 1.525 V that the review read
 at ss, -40 C, 1.32 V with the -1 dBFS tone is 1.450 V on the repaired
 switch. The sampled SFDR has its least margin at the slow corner with
 bcs passives, 2.7 dB above the specification's 68 dB.
+
+``make crossings`` ran again with the compact series switch drawn and
+extracted (sweeps/crossings.toml, 2026-12-26, outside CI), the feedthrough
+bench added. The comparator, Vcm buffer and bias are unchanged, and their
+figures equal those above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (row limit)
+     - ss, -40 C, 1.32 V, wcs
+     - ff, 85 C, 1.08 V, bcs
+     - ss, -40 C, 1.08 V, bcs
+     - ff, 85 C, 1.32 V, wcs
+   * - switch stress at the over-range crossing (1.5 V)
+     - 1.451 V
+     - 1.411 V
+     - 1.439 V
+     - 1.404 V
+   * - switch stress, -1 dBFS tone (sampling bench)
+     - 1.438 V
+     - 1.153 V
+     - 1.279 V
+     - 1.400 V
+   * - sampled SFDR (68 dB)
+     - 93.1 dB
+     - 83.9 dB
+     - 73.4 dB
+     - 85.0 dB
+   * - droop (0.5 LSB)
+     - 0.024 LSB
+     - 0.170 LSB
+     - 0.002 LSB
+     - 0.148 LSB
+   * - feedthrough (3e-4)
+     - 7.3e-7
+     - 9.6e-7
+     - 9.0e-7
+     - 7.8e-7
+
+Every row holds at the four crossings. The sampled SFDR still has its
+least margin at the slow corner with bcs passives, 5.4 dB above the
+specification's 68 dB, and misses the 78 dB aimed at there.
+
+6. Review of the drawn front end
+================================
+
+The review of the drawn switch and comparator (findings R25 to R34) is
+covered as below, so far as it is built. A run named here is a bench of
+``signoff/adc.toml`` in the clean-clone CI run that doc/timing.rst records,
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - No.
+     - Change
+     - Covered by
+   * - R25
+     - The droop deck reads the held sample at the first and the last
+       comparison against a reference conversion of the same input at
+       half the supply as common mode, where no open switch leaks; the
+       reading after the return is a residue only. The model's
+       held-transfer decks read the same way, and its droop spans the
+       nine periods between the two comparisons (design notes, section
+       3.16). The series switch is adopted (section 3.15).
+     - bench droop (own row droop, at most 0.5 LSB) at every corner;
+       benches model and levels through the generated held-transfer
+       decks.
+   * - R26
+     - The series switch's held middle node takes the input's coupling,
+       and the drawn switch keeps vin and top apart (0.003 fF between
+       them in its extraction against 6.2 fF). A short bench holds two
+       extracted switch pairs on 3.49 pF each while one input ramps by
+       1.0 V, and the model moves its held sample by that figure times
+       the input's change.
+     - bench feedthrough (own row feedthrough, at most 3e-4) at every
+       corner; bench model, whose block runs include the same deck.
+       ``make aperture`` has not been rerun on the new switch.
+   * - R27
+     - The switch is redrawn compact, 695 um2 against 2,905 um2, its main
+       devices at the top-plate pin and the devices on the boosted gate
+       under the boost capacitor, with no track across the block (design
+       notes, section 3.17). The switch's share of the top plate is
+       10.1 fF at ff_hot by an AC run of the extraction (16.8 fF before),
+       so the 6 fF aimed at is missed, since the schematic devices alone
+       load the plate with 7.0 fF.
+     - bench sampling (locked row sampled_sfdr) at every corner; the
+       switch's own configuration signoff/sample_switch.toml for DRC, LVS
+       and the over-range stress.
+   * - R28, R29
+     - Not yet built: the supply bench's gain and the reference's own
+       pins come with the work on the reference and grounds.
+     - none yet
+   * - R30
+     - The linearity bench still takes two held points a seed from its
+       short deck, not the seven-point deck once a corner, because a
+       signoff bench runs once for each seed and benches share no
+       results. With the series switch the droop that the interpolation
+       overstated is gone, and dnl_corners holds.
+     - bench linearity (own rows inl_corners, dnl_corners) at ss_cold and
+       ff_hot
+   * - R31, R32, R34
+     - Not yet built: the comparator's noise, the sign-off's cost and the
+       comparator's offset terms come with later work.
+     - none yet
+   * - R33
+     - The levels bench prints the comparator's input at each decision of
+       one level on the transistors beside the model's. The model takes
+       the two plates' coupling through the comparator and the drivers'
+       reference below the pin from its block runs (design notes, section
+       6.11).
+     - bench levels (locked row model_agreement, own row held_error) at
+       every corner.
+

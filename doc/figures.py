@@ -33,6 +33,7 @@ SOURCES = {
     "sampling":      "extracted front end and DAC",
     "switch_stress": "extracted front end and DAC",
     "droop":         "extracted front end and DAC",
+    "feedthrough":   "extracted switch",
     "idle":          "extracted front end and DAC",
     "power":         "extracted front end and DAC, kit's cells",
     "model":         "model",

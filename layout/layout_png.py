@@ -25,10 +25,10 @@ BLOCKS = {
     # integration capacitors. Metal5 and TopMetal1 would hide the pair.
     "comparator": ({(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0)},
                    "comparator, StrongARM with the input pair in common centroid (ABBA)"),
-    # The switch shows its row of devices, the Metal2 stubs, the Metal3 tracks
-    # and the boost capacitor's MIM.
+    # The switch shows its three rows of devices, the Metal2 stubs, the Metal3
+    # tracks and the MIM of its boost and middle capacitors.
     "sample_switch": ({(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (36, 0)},
-                      "sample_switch, bootstrapped NMOS switch with its boost capacitor"),
+                      "sample_switch, bootstrapped series NMOS switch under its boost and middle capacitors"),
 }
 
 

@@ -14,6 +14,7 @@ module model_bench;
     logic       pd;
     logic [9:0] code;
     logic       ready;
+    logic       comp_clk;
     real        vinp = VICM;
     real        vinn = VICM;
 
@@ -28,7 +29,7 @@ module model_bench;
         .up          (),
         .dn          (),
         .sample      (),
-        .comp_clk    (),
+        .comp_clk    (comp_clk),
         .pd_analog   (),
         .plate_clamp (),
         .comp        ()
@@ -41,8 +42,10 @@ module model_bench;
     // ------------------------------------------------------------------------
     // +mode=tone   +samples=N +cycles=M +amplitude=V    coherent sine
     // +mode=ramp   +samples=N +low=V +high=V           linear in time
-    // +mode=levels +levels=FILE                        one DC level a code
+    // +mode=levels +levels=FILE                        one DC level a code, each from the
+    //                                                  middle of the conversion before
     // +held=FILE                                       held sample at each first comparison
+    // +residues=FILE                                   comparator input at each comparison
     string mode;
     string out_path;
     string levels_path;
@@ -54,6 +57,8 @@ module model_bench;
     real   levels[$];
     int    out_file;
     int    taken = 0;
+    int    comparisons = 0;
+    int    level_index = 0;
     real   conversion_ns = 14 * PERIOD;
 
     // The differential input at time t, in V. The tone is coherent whatever
@@ -66,8 +71,18 @@ module model_bench;
         end
         if (mode == "ramp")
             return low + (high - low) * t / (samples * conversion_ns);
-        return taken < levels.size() ? levels[taken] : 0.0;
+        return levels[level_index];
     endfunction
+
+    // The levels deck steps to the next level 3.5 ns before the fifth
+    // comparison clock of a conversion, so the held plates see the step
+    // through the open switches in the last decisions. The model takes the
+    // next level once the fourth comparison is over. The clock's change from
+    // X at time zero is no comparison.
+    always @(negedge comp_clk) if ($realtime > 0) begin
+        comparisons++;
+        if (comparisons % 10 == 4 && level_index < levels.size() - 1) level_index++;
+    end
 
     // The switches open on a falling edge, so each rising edge sets the
     // input that the next falling edge will hold.

@@ -20,9 +20,10 @@ NOMINAL_HELD_POINTS = 7
 MOST_HELD_POINTS = 9
 TCLK_NS = 35.714
 
-# the held-transfer decks read each conversion at its first comparison and
-# 13 periods later (model_held.sp, linearity_held.sp)
-DROOP_SPAN_NS = 13 * TCLK_NS
+# The held-transfer decks (model_held.sp, linearity_held.sp) give each
+# conversion's droop from its first comparison to its last, nine periods,
+# and the model takes that as the span of the change.
+DROOP_SPAN_NS = 9 * TCLK_NS
 
 
 class ParameterError(ValueError):
@@ -34,9 +35,10 @@ def names(held_points=NOMINAL_HELD_POINTS):
     order = ["tclk_ns", "vref_v", "vcm_v"]
     for side in "pn":
         order += [f"cap_{side}_b{k}_ff" for k in PAIRS] + [f"cap_{side}_top_ff"]
+    order += ["cap_coupling_ff"]
     for k in PAIRS:
         order += [f"rail_first_b{k}", f"rail_second_b{k}", f"mid_first_b{k}", f"mid_second_b{k}"]
-    order += ["offset_v", "noise_v", "decision_ns", "droop_span_ns", "held_points"]
+    order += ["offset_v", "noise_v", "decision_ns", "droop_span_ns", "feedthrough", "held_points"]
     for i in range(held_points):
         order += [f"held_input_{i}_v", f"held_first_{i}_v", f"held_last_{i}_v"]
     return order
@@ -67,9 +69,10 @@ def nominal(vref=1.0, unit_ff=6.0):
     for side in "pn":
         values |= {f"cap_{side}_b{k}_ff": UNITS[k] * unit_ff for k in PAIRS}
         values[f"cap_{side}_top_ff"] = SIDE_UNITS * unit_ff
+    values["cap_coupling_ff"] = 0.0
     for k in PAIRS:
         values |= {f"rail_first_b{k}": 0.0, f"rail_second_b{k}": 0.0, f"mid_first_b{k}": 0.0, f"mid_second_b{k}": 0.0}
-    values |= {"offset_v": 0.0, "noise_v": 0.0, "decision_ns": 1.0, "droop_span_ns": DROOP_SPAN_NS}
+    values |= {"offset_v": 0.0, "noise_v": 0.0, "decision_ns": 1.0, "droop_span_ns": DROOP_SPAN_NS, "feedthrough": 0.0}
     values["held_points"] = NOMINAL_HELD_POINTS
     for i, volts in enumerate(-1.0 + 2.0 * i / (NOMINAL_HELD_POINTS - 1) for i in range(NOMINAL_HELD_POINTS)):
         values |= {f"held_input_{i}_v": volts, f"held_first_{i}_v": volts, f"held_last_{i}_v": volts}
@@ -111,7 +114,7 @@ def need(found, name, where):
 def from_runs(folder, vref, noise=True):
     """Parameters from the block runs' logs and records in folder."""
     folder = pathlib.Path(folder)
-    values = {"tclk_ns": TCLK_NS, "vref_v": vref} | array_and_settling(folder)
+    values = {"tclk_ns": TCLK_NS} | array_and_settling(folder, vref)
     offset = printed(folder / "model_offset.log")
     values["offset_v"] = need(offset, "offset_v", "model_offset")
     comparator = printed(folder / "comparator.log")
@@ -119,20 +122,27 @@ def from_runs(folder, vref, noise=True):
     values["noise_v"] = noise_v if noise else 0.0
     values["decision_ns"] = need(comparator, "decision_ns", "comparator")
     values["droop_span_ns"] = DROOP_SPAN_NS
+    values["feedthrough"] = need(printed(folder / "feedthrough.log"), "feedthrough_signed", "feedthrough")
     values |= held_points(folder / "model_held.txt", NOMINAL_HELD_POINTS)
     check(values)
     return values
 
 
-def array_and_settling(folder):
-    """Vcm, group and top-plate capacitances of both sides, and every pair's settling shares."""
+def array_and_settling(folder, vref):
+    """The drivers' VREF and Vcm, the array's capacitances and coupling, and every pair's settling shares.
+
+    vref is the pin's reference, against which the drivers' own is checked.
+    """
     array = printed(folder / "model_array.log")
     settling = printed(folder / "model_settling.log")
-    values = {"vcm_v": need(settling, "vcm_v", "model_settling")}
+    values = {"vref_v": need(settling, "vref_v", "model_settling"), "vcm_v": need(settling, "vcm_v", "model_settling")}
+    if not abs(values["vref_v"] - vref) < 0.01 * vref:
+        raise ParameterError(f"the drivers' reference is {values['vref_v']:.4f} V against {vref} V at the pin")
     for side in "pn":
         for k in PAIRS:
             values[f"cap_{side}_b{k}_ff"] = need(array, f"cap_{side}_b{k}", "model_array")
         values[f"cap_{side}_top_ff"] = need(array, f"cap_{side}_top", "model_array")
+    values["cap_coupling_ff"] = need(array, "cap_coupling", "model_array")
     for k in PAIRS:
         for kind in ("rail", "mid"):
             for reading in ("first", "second"):
@@ -149,7 +159,7 @@ def linearity_values(folder, vref, held_count):
     cell, so each negative point is the mirror of its positive one.
     """
     folder = pathlib.Path(folder)
-    values = nominal(vref) | array_and_settling(folder)
+    values = nominal(vref) | array_and_settling(folder, vref)
     values |= mirrored(held_points(folder / "linearity_held.txt", held_count))
     check(values)
     return values
@@ -199,10 +209,14 @@ def check(values):
         groups = sum(values[f"cap_{side}_b{k}_ff"] for k in PAIRS)
         if not 0 < groups < values[f"cap_{side}_top_ff"]:
             raise ParameterError(f"side {side}: the groups ({groups:.1f} fF) exceed the top plate's total")
+    if not 0 <= values["cap_coupling_ff"] < 0.01 * min(values["cap_p_top_ff"], values["cap_n_top_ff"]):
+        raise ParameterError(f"the top plates couple by {values['cap_coupling_ff']:.3g} fF, not 0 to 1 % of their totals")
     for k in PAIRS:
         for kind in ("rail", "mid"):
             if abs(values[f"{kind}_first_b{k}"]) >= 1.0:
                 raise ParameterError(f"pair {k} did not move towards its {kind} level by the comparison edge")
+    if not abs(values["feedthrough"]) < 0.1:
+        raise ParameterError(f"the held plates followed {values['feedthrough']:.3g} of the input after the hold, so the switches did not open")
 
 
 def main(argv):

@@ -37,6 +37,7 @@ module sar_adc_model (
     real cap_n[PAIRS];
     real total_p;
     real total_n;
+    real coupling;
     real rail_first[PAIRS];
     real rail_second[PAIRS];
     real mid_first[PAIRS];
@@ -49,9 +50,11 @@ module sar_adc_model (
     real held_first[MOST_HELD_POINTS];
     real held_last[MOST_HELD_POINTS];
     real droop_span_ns;
+    real feedthrough;
     int  seed;
     bit  noise_on;
     int  held_file;
+    int  residue_file;
 
     // ------------------------------------------------------------------------
     // Logic, exactly the RTL that the converter runs
@@ -108,6 +111,7 @@ module sar_adc_model (
         total_p     = read_value("cap_p_top_ff");
         for (int k = PAIRS - 1; k >= 0; k--) cap_n[k] = read_value($sformatf("cap_n_b%0d_ff", k));
         total_n     = read_value("cap_n_top_ff");
+        coupling    = read_value("cap_coupling_ff");
         for (int k = PAIRS - 1; k >= 0; k--) begin
             rail_first[k]  = read_value($sformatf("rail_first_b%0d", k));
             rail_second[k] = read_value($sformatf("rail_second_b%0d", k));
@@ -118,6 +122,7 @@ module sar_adc_model (
         noise       = read_value("noise_v");
         decision_ns = read_value("decision_ns");
         droop_span_ns = read_value("droop_span_ns");
+        feedthrough = read_value("feedthrough");
         held_points = int'(read_value("held_points"));
         if (held_points < 2 || held_points > MOST_HELD_POINTS) begin
             $display("MODEL ERROR %0d held points, not 2 to %0d", held_points, MOST_HELD_POINTS);
@@ -139,6 +144,14 @@ module sar_adc_model (
                 $finish(2);
             end
         end
+        residue_file = 0;
+        if ($value$plusargs("residues=%s", path)) begin
+            residue_file = $fopen(path, "w");
+            if (residue_file == 0) begin
+                $display("MODEL ERROR cannot write %s", path);
+                $finish(2);
+            end
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -147,11 +160,38 @@ module sar_adc_model (
     // The switches' transfer and the droop are interpolated between the DC
     // inputs of the front-end run, and extended beyond its ends along their
     // last segments. The held plates drift from the first comparison onward
-    // at the rate that run showed from the first to its last reading.
+    // at the rate that run showed from the first to its last reading. They
+    // also follow the input after the hold by the switches' feedthrough.
     real     held;
     real     droop_rate;
     realtime first_compare;
     bit      first_pending;
+    real     input_held;
+    real     fell[3] = '{0.0, 0.0, 0.0};
+    realtime fell_at[3] = '{0.0, 0.0, 0.0};
+
+    // The bench sets the input at each rising clock edge for the next
+    // falling one, so it is read at falling edges, where it stands still,
+    // and extrapolated along the smaller of the last two slopes. A step (a
+    // new DC level) then counts once it is there and never overshoots.
+    always @(negedge clk) begin
+        fell[2]    = fell[1];
+        fell[1]    = fell[0];
+        fell[0]    = vinp - vinn;
+        fell_at[2] = fell_at[1];
+        fell_at[1] = fell_at[0];
+        fell_at[0] = $realtime;
+    end
+
+    function automatic real input_now(realtime now);
+        real recent, earlier, slope;
+        if (fell_at[2] == fell_at[1] || fell_at[1] == fell_at[0]) return fell[0];
+        recent  = (fell[0] - fell[1]) / (fell_at[0] - fell_at[1]);
+        earlier = (fell[1] - fell[2]) / (fell_at[1] - fell_at[2]);
+        if (recent * earlier <= 0.0) slope = 0.0;
+        else slope = (recent > 0.0 ? recent : -recent) < (earlier > 0.0 ? earlier : -earlier) ? recent : earlier;
+        return fell[0] + slope * (now - fell_at[0]);
+    endfunction
 
     // segment of the front-end inputs that holds x, the end ones extended
     function automatic int segment(real x);
@@ -170,6 +210,7 @@ module sar_adc_model (
         last       = held_last[i] + share * (held_last[i + 1] - held_last[i]);
         held       = first;
         droop_rate = (last - first) / droop_span_ns;
+        input_held = input_v;
         first_pending = 1;
     end
 
@@ -200,9 +241,15 @@ module sar_adc_model (
         return share > 1.0 ? 1.0 : share;
     endfunction
 
-    // top-plate difference that pair k's plates add when at the given levels
+    // Top-plate difference that pair k's plates add when at the given levels.
+    // Each total holds the coupling between the plates, which a differential
+    // step charges from both sides.
     function automatic real pair_step(int k, real level_p, real level_n);
-        return cap_p[k] * (level_p - vcm) / total_p - cap_n[k] * (level_n - vcm) / total_n;
+        real charge_p, charge_n;
+        charge_p = cap_p[k] * (level_p - vcm);
+        charge_n = cap_n[k] * (level_n - vcm);
+        return (charge_p * (total_n - coupling) - charge_n * (total_p - coupling))
+               / (total_p * total_n - coupling * coupling);
     endfunction
 
     // Up puts P on VREF and N on VSS, down the reverse, and mid both on Vcm.
@@ -252,6 +299,7 @@ module sar_adc_model (
     function automatic real residue(realtime now);
         real sum, left;
         sum = held + settled + droop_rate * (first_pending ? 0.0 : now - first_compare);
+        sum += feedthrough * (input_now(now) - input_held);
         for (int k = 0; k < PAIRS; k++) begin
             left = remaining(k, now);
             if (left != 0.0)
@@ -274,6 +322,10 @@ module sar_adc_model (
         end
         drawn    = noise_on ? noise * $dist_normal(seed, 0, 1000000) * 1.0e-6 : 0.0;
         compared = residue($realtime) - offset + drawn;
+        if (residue_file != 0) begin
+            $fdisplay(residue_file, "%.9f", residue($realtime));
+            $fflush(residue_file);
+        end
         comp <= #(decision_ns) compared > 0.0;
     end
 

@@ -9,8 +9,8 @@
 * bottom plate being grounded. At half this width the input device's gate
 * stood 1.49 to 1.57 V above the grounded plate at ss, -40 C, 1.32 V with
 * 1.1 V in, moving with every load on sample_b.
-xinv_n sample_b sample vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p  ps=2.58u pd=2.58u
-xinv_p sample_b sample vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2 as=0.58p ad=0.29p  ps=4.58u pd=2.29u
+xinv_n sample_b sample vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xinv_p sample_b sample vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2 as=0.87p ad=0.435p ps=6.58u pd=3.29u
 
 * sample_late, slow to rise
 * late_b falls through an always-on long NMOS, which sets the delay. A weak
@@ -30,16 +30,40 @@ xhold_n2 hold_mid    sample      vss      vss sg13_lv_nmos w=1.0u l=0.13u ng=1 a
 xhold_p1 bottom_hold sample      vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xhold_p2 bottom_hold sample_late vdd      vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* main switch
-* Its leakage while open droops the held plate on the side whose input lies
-* below it. Eight 1 um fingers leak about 6.4 nA at ff and 85 C with the
-* input at 4 mV and the plate at 0.44 V, against 23 nA for two 8 um fingers,
-* as narrow fingers leak less per um. They give about 250 ohm with 1.0 V in
-* at ss_cold. The top plate takes the inner drain strips, the smaller junction.
-xmain top gate vin vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.45p ad=1.16p ps=10.3625u pd=8.29u
+* main switches in series
+* While open, middle is held at VDD, so the device on the plate sees its
+* gate at least a plate voltage below its source and does not leak, and the
+* input's coupling ends on a driven node. A single device leaked once its
+* input fell below its grounded gate and drooped the held plate by 1.24 LSB
+* at ff_hot and -1.0 V. The plate's device still leaks from middle while its
+* plate sits below ground, until the first move lifts it, so it is kept
+* narrow, in 1 um fingers, which leak less per um: at 12 um in 2 um fingers
+* the droop at ff_hot and -1.0 V read 0.27 LSB against 0.15 LSB. The input's
+* device, which leaks into middle only, is twice as wide for the on-resistance.
+* The plate takes the inner drain strips, the smaller junction.
+xmain_input middle gate vin    vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p  ad=2.32p ps=22.9u  pd=18.32u
+xmain_top   top    gate middle vss sg13_lv_nmos w=8u  l=0.13u ng=8 as=1.45p ad=1.16p ps=11.45u pd=9.16u
 
-* boost capacitor, 14.1 um square
-xboost boost_top boost_bottom cap_cmim w=14.1u l=14.1u
+* middle hold
+* middle_release falls a few ns after sample, once the gate is down, so
+* the hold never feeds the plate through a switch still conducting. It
+* rises with sample, ahead of the boosted gate.
+xrelease_b_n release_b sample vss          vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrelease_b_p release_b sample release_foot vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrelease_slow release_foot vss vdd         vdd sg13_lv_pmos w=0.3u l=1.0u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xrelease_n  middle_release release_b vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrelease_p  middle_release release_b vdd   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+xhold_middle middle middle_release vdd     vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* middle capacitor
+* The gate's swing couples into middle through both devices' overlap while
+* middle floats, at the hold and at the start of tracking. Alone, middle
+* fell to -0.38 V at the hold, which turned the plate's device back on, and
+* rose to 2.0 V as tracking began.
+xmiddle_cap middle vss cap_cmim w=10u l=10u
+
+* boost capacitor, 18 um square, for the gates of both main devices
+xboost boost_top boost_bottom cap_cmim w=18u l=18u
 
 * boost charge switches
 * Both stay on while sample is low, power-down included, so the capacitor is
@@ -73,10 +97,10 @@ xdrive_down gate_drive sample boost_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 
 * VDD the upper cascode takes it down to ground. The pull-down can then be
 * strong. At 1 um the gate fell too slowly and the input device's gate stood
 * 1.57 V above the grounded bottom plate.
-xcascode_diode gate        gate     cascode_mid vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.16p  ad=0.58p  ps=8.58u  pd=4.58u
-xcascode_upper gate        vdd      cascode_mid vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.16p  ad=0.58p  ps=8.58u  pd=4.58u
-xcascode_lower cascode_mid vdd      discharge   vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.32p  ad=1.16p  ps=16.58u pd=8.58u
-xdischarge     discharge   sample_b vss         vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u
+xcascode_diode gate        gate     cascode_mid vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.74p  ad=0.87p  ps=12.58u pd=6.58u
+xcascode_upper gate        vdd      cascode_mid vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.74p  ad=0.87p  ps=12.58u pd=6.58u
+xcascode_lower cascode_mid vdd      discharge   vss sg13_lv_nmos w=12u  l=0.13u ng=4 as=2.61p  ad=1.74p  ps=17.16u pd=13.74u
+xdischarge     discharge   sample_b vss         vss sg13_lv_nmos w=3u   l=0.13u ng=2 as=0.87p  ad=0.435p ps=6.58u  pd=3.29u
 xdischarge_up  discharge   sample_b vdd         vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 
 * top-plate clamp for power-down

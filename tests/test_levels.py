@@ -180,3 +180,31 @@ def test_held_error_of_unequal_lists_fails():
         levels.held_error_lsb([0.1, 0.2], [0.1])
     with pytest.raises(RecordError):
         levels.held_error_lsb([], [])
+
+
+# ----------------------------------------------------------------------------
+# Comparator inputs decision by decision
+# ----------------------------------------------------------------------------
+def test_decision_inputs_are_read_before_each_clock_edge():
+    found = levels.decision_inputs(held_table([0.8985, -0.8992], kick=0.05), 1.2, 2)
+    assert [volts for volts, _, _ in found] == pytest.approx([0.9, -0.9])
+    assert found[0][2] == pytest.approx([0.8985, 0.9485], abs=1e-12)
+    assert found[1][2] == pytest.approx([-0.8992, -0.8492], abs=1e-12)
+
+
+def test_decision_inputs_with_a_missing_comparison_fail():
+    with pytest.raises(RecordError):
+        levels.decision_inputs(held_table([0.3, -0.3]), 1.2, 10)
+
+
+def test_decision_table_in_mv_and_lsb():
+    transistors = [0.001 * index for index in range(10)]
+    model = [value - LSB_V / 4 for value in transistors]
+    lines = levels.decision_table(-0.64286, 177, transistors, 176, model, 0.000195)
+    assert "transistors 177, model 176" in lines[0] and "+0.195 mV" in lines[0]
+    assert len(lines) == 12
+    first, last = lines[2].split(), lines[-1].split()
+    assert first[0] == "9" and float(first[3]) == pytest.approx(0.25, abs=1e-3)
+    assert last[0] == "0" and float(last[1]) == pytest.approx(9.0) and last[4] == "1/0"
+    with pytest.raises(RecordError):
+        levels.decision_table(0.1, 563, transistors[:9], 563, model, 0.0)

@@ -68,6 +68,43 @@ def test_model_prints_its_held_samples(tmp_path):
     assert [float(line) for line in (tmp_path / "held.txt").read_text().split()] == pytest.approx([0.45, -0.225])
 
 
+def test_model_prints_its_comparator_inputs(tmp_path):
+    # 0.3 V on the nominal converter: 0.3, then -0.2 after pair 8 moved down,
+    # then +0.05 after pair 7 moved up
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, parameters.nominal(), "a test")
+    (tmp_path / "levels.txt").write_text("0.3\n")
+    settings = {"levels": tmp_path / "levels.txt", "residues": tmp_path / "residues.txt"}
+    modelrun.convert(tmp_path, modelrun.icarus(tmp_path), path, "levels", "levels", settings)
+    residues = [float(line) for line in (tmp_path / "residues.txt").read_text().split()]
+    assert len(residues) == 10
+    assert residues[:3] == pytest.approx([0.3, -0.2, 0.05], abs=1e-9)
+    assert all(abs(value) <= LSB_V for value in residues[-1:])
+
+
+def residues(tmp_path, values, volts):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, values, "a test")
+    (tmp_path / "levels.txt").write_text("".join(f"{level:.9f}\n" for level in volts))
+    settings = {"levels": tmp_path / "levels.txt", "residues": tmp_path / "residues.txt"}
+    modelrun.convert(tmp_path, modelrun.icarus(tmp_path), path, "levels", "levels", settings)
+    return [float(line) for line in (tmp_path / "residues.txt").read_text().split()]
+
+
+def test_coupled_plates_shorten_the_differential_step(tmp_path):
+    # 1024 fF between the plates of 3072 fF: pair 8 moves 1536 / 4096 V, not 0.5 V
+    found = residues(tmp_path, parameters.nominal() | {"cap_coupling_ff": 1024.0}, [0.3])
+    assert found[:2] == pytest.approx([0.3, 0.3 - 0.375], abs=1e-9)
+
+
+def test_next_level_reaches_the_held_plates_after_the_fourth_comparison(tmp_path):
+    still = residues(tmp_path, parameters.nominal(), [0.3, 0.5])
+    fed = residues(tmp_path, parameters.nominal() | {"feedthrough": 0.001}, [0.3, 0.5])
+    assert len(still) == len(fed) == 20
+    assert fed[:4] == pytest.approx(still[:4], abs=1e-12)
+    assert [ours - theirs for ours, theirs in zip(fed[6:10], still[6:10])] == pytest.approx([0.0002] * 4, abs=1e-9)
+
+
 def test_droop_lowers_a_positive_sample(tmp_path):
     values = parameters.nominal()
     for i in range(parameters.NOMINAL_HELD_POINTS):
@@ -100,7 +137,9 @@ def test_icarus_and_verilator_agree(tmp_path):
 def test_parameters_from_block_runs(tmp_path):
     values = parameters.from_runs(RUNS, 1.0)
     assert values["cap_p_b8_ff"] == pytest.approx(1743.24)
-    assert values["cap_n_top_ff"] == pytest.approx(3548.84)
+    assert values["cap_n_top_ff"] == pytest.approx(3550.66)
+    assert values["cap_coupling_ff"] == pytest.approx(1.18284)
+    assert values["vref_v"] == pytest.approx(0.9997442)
     assert values["noise_v"] == pytest.approx(274.738e-6, rel=1e-5)
     assert values["held_points"] == 7
     assert values["held_input_0_v"] == -1.0
@@ -123,7 +162,7 @@ def test_linearity_values_keep_an_ideal_comparator_and_mirror_the_front_end():
     assert values["held_first_0_v"] == -values["held_first_4_v"]
     assert values["held_last_1_v"] == -values["held_last_3_v"]
     assert values["held_first_2_v"] == 0.0
-    assert values["droop_span_ns"] == pytest.approx(13 * 35.714)
+    assert values["droop_span_ns"] == pytest.approx(9 * 35.714)
 
 
 def test_mirror_of_a_known_transfer():
@@ -148,6 +187,21 @@ def test_missing_run_fails(tmp_path):
         shutil.copy(RUNS / name, tmp_path / name)
     with pytest.raises(parameters.ParameterError, match="model_settling.log"):
         parameters.from_runs(tmp_path, 1.0)
+
+
+def test_coupling_and_reference_outside_their_range_are_refused(tmp_path):
+    for path in RUNS.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    array = (tmp_path / "model_array.log").read_text()
+    (tmp_path / "model_array.log").write_text(array.replace("cap_coupling = 1.18284", "cap_coupling = -1.18284"))
+    with pytest.raises(parameters.ParameterError, match="couple"):
+        parameters.from_runs(tmp_path, 1.0)
+    (tmp_path / "model_array.log").write_text(array.replace("cap_coupling = 1.18284\n", ""))
+    with pytest.raises(parameters.ParameterError, match="cap_coupling"):
+        parameters.from_runs(tmp_path, 1.0)
+    (tmp_path / "model_array.log").write_text(array)
+    with pytest.raises(parameters.ParameterError, match="reference"):
+        parameters.from_runs(tmp_path, 1.2)
 
 
 def test_short_held_record_fails(tmp_path):

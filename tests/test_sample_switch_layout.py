@@ -55,24 +55,37 @@ def test_input_and_top_plate_face_opposite_edges(layout):
 def schematic_devices():
     devices = {}
     for line in NETLIST.read_text().splitlines():
-        match = re.match(r"x(\w+)\s+.*sg13_lv_[np]mos\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", line)
+        match = re.match(r"x(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+sg13_lv_([np])mos\s+"
+                         r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", line)
         if match:
-            name, width, length, fingers = match.groups()
-            devices[name] = (float(width), float(length), int(fingers))
+            name, drain, gate, source, body, kind, width, length, fingers = match.groups()
+            devices[name] = (kind + "mos", float(width), float(length), int(fingers), drain, gate, source, body)
     return devices
 
 
+def schematic_capacitor(name):
+    match = re.search(rf"^x{name}\s+(\w+)\s+(\w+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u",
+                      NETLIST.read_text(), re.MULTILINE)
+    assert match, name
+    return match.group(1), match.group(2), float(match.group(3)), float(match.group(4))
+
+
 def test_drawn_devices_are_the_schematic(module):
-    drawn = {name: (w, l, fingers) for name, kind, w, l, fingers, *_ in module.ROW if kind in ("nmos", "pmos")}
     expected = schematic_devices()
     assert len(expected) > 20
-    assert drawn == expected
+    assert module.DEVICES == expected
 
 
-def test_boost_capacitor_is_the_schematic(module):
-    match = re.search(r"xboost\s+\w+\s+\w+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", NETLIST.read_text())
-    assert match
-    assert (module.BOOST, module.BOOST) == (float(match.group(1)), float(match.group(2)))
+def test_every_device_is_placed_once(module):
+    placed = [entry[0] if isinstance(entry, tuple) else entry for row in module.ROWS for entry in row]
+    devices = [name for name in placed if name in module.DEVICES]
+    assert sorted(devices) == sorted(module.DEVICES)
+
+
+@pytest.mark.parametrize("name", ["boost", "middle_cap"])
+def test_capacitor_is_the_schematic(module, name):
+    top_plate, bottom_plate, side = module.CAPACITORS[name]
+    assert (top_plate, bottom_plate, side, side) == schematic_capacitor(name)
 
 
 # ----------------------------------------------------------------------------
