@@ -501,6 +501,13 @@ logic runs in Icarus.
   its capacitance at tt (dac_array bench, signoff/dac_array.toml), and
   with the switch's and the comparator's own it sets a gain error near
   1.8 % at ff_hot, above the 1.5 % aimed at (design notes, section 5.6).
+  The drawn switch loads each top plate with 10.1 fF at ff_hot, 7.0 fF of
+  it its devices, against the 6 fF aimed at (section 3.17).
+* The drawn switch's sampled SFDR is 77.2 dB at ss_cold and 73.4 dB at the
+  slow, cold, low-supply crossing with bcs passives (design review,
+  section 5), above the specification's 68 dB and below the 78 dB aimed
+  at. Its hold-mode feedthrough is under 1e-6 of the input's move at
+  every corner and crossing.
 * The density rules M5.k and Slt.i are not checked on the array, which
   exceeds both. They must be met where the array is placed, by fill
   exclusion and slits in the Metal4 shield (design notes, section 5.5).

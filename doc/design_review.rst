@@ -486,8 +486,12 @@ unless it says otherwise.
        1.0 V, and the model moves its held sample by that figure times
        the input's change.
      - bench feedthrough (own row feedthrough, at most 3e-4) at every
-       corner; bench model, whose block runs include the same deck.
-       ``make aperture`` has not been rerun on the new switch.
+       corner; bench model, whose block runs include the same deck;
+       ``make aperture`` rerun once at ss_cold on the extracted series
+       switch (2026-12-26, outside CI): the sine crossing zero at the
+       opening edge was held at 8.34 mV and converted to code 516,
+       0.23 LSB from the held value (code 517 for 11.19 mV on the first
+       drawn switch).
    * - R27
      - The switch is redrawn compact, 695 um2 against 2,905 um2, its main
        devices at the top-plate pin and the devices on the boosted gate

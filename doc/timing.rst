@@ -10,11 +10,11 @@ Bench run time
 =====================
 
 The times below come from one run of ``.ci/run`` on a clean clone of the
-commit "Hold the comparator in reset in the model's back-to-back
-held-transfer deck" (6dc8567, 2026-12-25) on this machine's eight cores.
-Each is the time from the creation of the run's deck (or command) to the
-last file that the run wrote, taken from its folder under
-``build/signoff/adc/spec``. Every ngspice run uses one thread.
+commit "Make the sampling switch two devices in series with the middle
+node held at VDD, drawn compact in 695 um2" (7e368fe, 2026-12-26) on this
+machine's eight cores. Each is the time from the creation of the run's
+deck (or command) to the last file that the run wrote, taken from its
+folder under ``build/signoff/adc/spec``. Every ngspice run uses one thread.
 ``signoff run`` ran eight jobs of signoff/adc.toml beside one job that
 signed off signoff/comparator.toml, signoff/dac_array.toml and
 signoff/sample_switch.toml one after another. The power, levels and model
@@ -32,64 +32,69 @@ slowing.
      - ff_hot (s)
      - What it simulates
    * - levels
-     - 669
-     - 719
-     - 651
+     - 862
+     - 948
+     - 829
      - whole converter, logic through d_cosim, extracted front end and array, 5.1 us, beside the model's block runs, then the model on the eight levels
    * - wake
-     - 468
-     - 464
-     - 457
+     - 610
+     - 603
+     - 608
      - whole converter, logic through d_cosim, extracted front end and array, 5.65 us
    * - power
-     - 558
+     - 703
      - not run
      - not run
      - four runs, two at a time: converter with d_cosim and the routed logic alone on the kit's cells; its rows hold at tt only
    * - model
-     - 210
-     - 214
-     - 141
-     - block runs, two at a time (the back-to-back held transfer, settling, comparator, offset, array capacitances), then 4096 samples in Icarus
+     - 291
+     - 321
+     - 217
+     - block runs, two at a time (the back-to-back held transfer with its four references, settling, comparator, offset, array capacitances, feedthrough), then 4096 samples in Icarus
    * - linearity
-     - 1138 (20 runs, at most 97)
-     - 971 (20 runs, at most 52)
-     - 860 (20 runs, at most 46)
+     - 1389 (20 runs, at most 103)
+     - 1251 (20 runs, at most 74)
+     - 1079 (20 runs, at most 59)
      - for each seed, the settling deck, the short front-end deck and the array capacitances with the kit's MIM mismatch, then 72,000 conversions in the Verilator build
    * - logic_delay
-     - 238
-     - 260
-     - 222
+     - 283
+     - 306
+     - 258
      - routed logic alone on the kit's cells, 0.26 us
    * - sampling
-     - 319
-     - 323
-     - 312
+     - 421
+     - 458
+     - 421
      - both extracted switches and arrays, the comparator in reset, Vcm buffer, 64 held samples
    * - droop
-     - 193
-     - 172
-     - 149
-     - front end, drivers, arrays and comparator, nine DC conversions
+     - 352
+     - 322
+     - 286
+     - front end, drivers, arrays and comparator, nine DC conversions and nine short reference conversions
    * - switch_stress
-     - 48
-     - 49
-     - 43
+     - 62
+     - 68
+     - 63
      - both extracted switches and arrays, nine holds of the over-range tone at 1.32 V
+   * - feedthrough
+     - 3
+     - 2
+     - 2
+     - four extracted switches on cap_cmim, one pair held while its input ramps
    * - idle
      - not run
      - not run
-     - 111
+     - 163
      - front end, drivers and arrays, 100 us idle and two samples
    * - comparator
-     - 20
-     - 20
-     - 19
+     - 25
+     - 22
+     - 18
      - extracted comparator alone: .noise and the hold transient
    * - startup, vcm_loop
      - 4, under 1
      - 4, under 1
-     - 3, under 1
+     - 4, under 1
      - bias with 1 us and 1 ms supply ramps; Vcm buffer loop, AC at two loads
    * - logic, flow
      - under 5 each
@@ -97,29 +102,36 @@ slowing.
      - 
      - the logic bench and reset test in Icarus; the flow bench reads the reports of the flow that ``make all`` ran
 
-The planted faults of signoff/adc.toml took 213 s after the benches, most
+The planted faults of signoff/adc.toml took 319 s after the benches, most
 of it the model bench on the patched drivers at three corners. The drawn
-blocks' configurations took 492 s (signoff/comparator.toml, 753 s of it
-the 20 offset seeds of model_offset at up to 87 s each, run one at a time),
-34 s (signoff/dac_array.toml, with its layout fault) and 38 s
+blocks' configurations took 544 s (signoff/comparator.toml, most of it the
+20 offset seeds of model_offset, run one at a time), 37 s
+(signoff/dac_array.toml, with its layout fault) and 58 s
 (signoff/sample_switch.toml), one after another beside the converter.
-``signoff run signoff/adc.toml`` took 1488 s, and the whole ``.ci/run``
-1592 s, 26.5 minutes, for 176.4 minutes of user CPU (the shell's
+``signoff run signoff/adc.toml`` took 2014 s, and the whole ``.ci/run``
+2137 s, 35.6 minutes, for 233.2 minutes of user CPU (the shell's
 ``time``, the build and the tests included).
 
 2. Against the limits
 =====================
 
-The whole run stays inside its 30 minutes by 3.5 minutes, and its CPU sum
-inside the 200 minutes at which a 2-core machine would still finish within
-CI's 120-minute limit by 23.6 minutes. The longest single run is the
-levels bench at ss_cold, 719 s, against 20 minutes.
+The run is past both of its limits on this machine: 5.6 minutes over the
+30 minutes, and 33.2 minutes over the 200 CPU minutes at which a 2-core
+machine would still finish within CI's 120-minute limit. The longest
+single run is the levels bench at ss_cold, 948 s, against 20 minutes. The
+overrun is listed in signoff/pending until the sign-off's CPU is cut.
 
-The clean-clone CI run of the commit before it, with the model's
-back-to-back deck clocking the comparator, took 1874 s and 201.2 minutes
-of user CPU, past both limits. That deck runs nine times in a run (the
-model and levels benches and the model's planted fault at three corners),
-and holding its comparator in reset took it from about 190 s to 112 s of
-CPU a corner (design notes, section 6.9). The supply and crossings runs of
-``make supply`` and ``make crossings`` stay outside CI: each supply run
-took 17 to 30 minutes of CPU, three runs a corner.
+The run that this table replaces (6dc8567, 1592 s and 176.4 CPU minutes)
+was taken on another machine. Here the benches that this change left
+alone ran about 30 % slower than there (wake 603 to 610 s against 457 to
+468 s, sampling 421 to 458 s against 312 to 323 s, logic_delay 258 to
+306 s against 222 to 260 s). Applied to the whole earlier run, that
+ratio leaves about 4 of the 57 CPU minutes between the two runs to this
+change; scaled bench by bench, the changed benches add about 10 CPU
+minutes. Both are estimates. The additions are the droop bench's reference conversions
+(about 100 s a corner), the model's held-transfer references (about 35 s
+a run, nine runs), the feedthrough bench and its block run, and the switch's
+own configuration (20 s more). The linearity bench's short deck reads its
+droop without a reference, since references there doubled its CPU at
+ff_hot (design notes, section 3.16). The supply and crossings runs of
+``make supply`` and ``make crossings`` stay outside CI.
