@@ -121,17 +121,49 @@ machine would still finish within CI's 120-minute limit. The longest
 single run is the levels bench at ss_cold, 948 s, against 20 minutes. The
 overrun is listed in signoff/pending until the sign-off's CPU is cut.
 
-The run that this table replaces (6dc8567, 1592 s and 176.4 CPU minutes)
-was taken on another machine. Here the benches that this change left
-alone ran about 30 % slower than there (wake 603 to 610 s against 457 to
-468 s, sampling 421 to 458 s against 312 to 323 s, logic_delay 258 to
-306 s against 222 to 260 s). Applied to the whole earlier run, that
-ratio leaves about 4 of the 57 CPU minutes between the two runs to this
-change; scaled bench by bench, the changed benches add about 10 CPU
-minutes. Both are estimates. The additions are the droop bench's reference conversions
-(about 100 s a corner), the model's held-transfer references (about 35 s
-a run, nine runs), the feedthrough bench and its block run, and the switch's
-own configuration (20 s more). The linearity bench's short deck reads its
-droop without a reference, since references there doubled its CPU at
-ff_hot (design notes, section 3.16). The supply and crossings runs of
-``make supply`` and ``make crossings`` stay outside CI.
+The previous commit (7ad9583) took 1822 s, 30.4 minutes, and 201.9 CPU
+minutes in a clean-clone ``.ci/run`` on this machine after this change's
+runs, already just past both limits; doc/timing.rst's earlier record of
+6dc8567 (1592 s, 176.4 CPU minutes) was taken on a faster machine. A
+second clean-clone run of this change's documentation commit (f72f209),
+with every figure of values.csv equal, took 2049 s and 224.1 CPU minutes.
+The change therefore adds 22 to 31 CPU minutes and 4 to 5 minutes of wall
+time. Summed over their corners, the benches moved as below against
+7ad9583 (seconds, second run of this change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 52
+
+   * - Bench
+     - 7ad9583 (s)
+     - this change (s)
+     - Cause
+   * - droop
+     - 583
+     - 941
+     - a short reference conversion beside each of the nine
+   * - model
+     - 701
+     - 870
+     - four reference conversions in the held-transfer deck, the
+       feedthrough block run
+   * - linearity
+     - 3370
+     - 3628
+     - the short deck's 14-period conversions and two more readings
+   * - sampling, switch_stress, idle
+     - 1414
+     - 1608
+     - the series switch's devices and middle capacitor
+   * - wake, levels, logic_delay, power
+     - 5363
+     - 5605
+     - unchanged benches but for the switch; the spread of the machine's
+       load is about 5 %
+
+The linearity bench's short deck reads its droop without a reference,
+since references there doubled its CPU at ff_hot (design notes, section
+3.16). The overrun is listed in signoff/pending until the sign-off's CPU
+is cut. The supply and crossings runs of ``make supply`` and ``make
+crossings`` stay outside CI.

@@ -89,9 +89,10 @@ The project's own rows, from the design reviews, in the same run:
 
 The gain error is the top plate's parasitic over the array's
 capacitance. At ff_hot its terms are the array's 35.6 fF, the switch's
-10.1 fF (7.0 fF of it its devices), the comparator's 12.7 fF and 2.7 fF
-of route a side, against 3.18 pF (design notes, section 5.6), so the
-1.5 % aimed at is not reached. The droop figure resolves about 0.025 LSB,
+10.1 fF (7.0 fF of it its devices, so the 6 fF aimed at for the drawn
+switch is missed), the comparator's 12.7 fF and 2.7 fF of route a
+side, against 3.18 pF (design notes, section 5.6), so the 1.5 % aimed at
+is not reached. The droop figure resolves about 0.025 LSB,
 the difference of its reference run where nothing leaks (design notes,
 section 3.16). The sampled SFDR misses the 78 dB aimed at for the drawn
 switch at ss_cold, and reads 73.4 dB at the slow, cold, low-supply crossing
@@ -122,11 +123,10 @@ EMCS reversal exchanging the last and the next pair) by the logic bench.
 
 The whole `.ci/run` took 2137 s, 35.6 minutes, with 233.2 minutes of user
 CPU on this machine, past the 30 minutes and 200 CPU minutes that CI aims
-at (doc/timing.rst). The benches that did not change ran about 30 % slower
-than in the run that doc/timing.rst recorded before, and the new readings
-of the droop and the model's held transfer add an estimated 4 to 10 CPU
-minutes. The
-overrun is listed in signoff/pending.
+at (doc/timing.rst). The previous commit took 1822 s and 201.9 CPU minutes
+on the same machine, so this change adds 22 to 31 CPU minutes, mostly the
+droop bench's and the model's reference conversions. The overrun is
+listed in signoff/pending.
 
 The eight DC levels of the levels bench are converted as follows, on the
 transistors and on the model. The input is differential, at the corner's
