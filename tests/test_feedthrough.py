@@ -2,7 +2,6 @@
 # test_feedthrough.py  the model's hold-mode feedthrough term
 # ----------------------------------------------------------------------------
 import pathlib
-import shutil
 
 import pytest
 
@@ -35,23 +34,19 @@ def test_nominal_converter_has_no_feedthrough():
 
 
 @pytest.mark.parametrize("text", [None, "feedthrough = 0.0017649\n", "feedthrough_signed = x\n"])
-def test_missing_or_garbled_feedthrough_run_fails(tmp_path, text):
-    for path in RUNS.iterdir():
-        shutil.copy(path, tmp_path / path.name)
+def test_missing_or_garbled_feedthrough_run_fails(model_runs, text):
     if text is None:
-        (tmp_path / "feedthrough.log").unlink()
+        (model_runs / "feedthrough.log").unlink()
     else:
-        (tmp_path / "feedthrough.log").write_text(text)
+        (model_runs / "feedthrough.log").write_text(text)
     with pytest.raises(parameters.ParameterError, match="feedthrough"):
-        parameters.from_runs(tmp_path, 1.0)
+        parameters.from_runs(model_runs, 1.0)
 
 
-def test_switch_that_never_opened_is_refused(tmp_path):
-    for path in RUNS.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    (tmp_path / "feedthrough.log").write_text("feedthrough_signed = 0.98\n")
+def test_switch_that_never_opened_is_refused(model_runs):
+    (model_runs / "feedthrough.log").write_text("feedthrough_signed = 0.98\n")
     with pytest.raises(parameters.ParameterError, match="did not open"):
-        parameters.from_runs(tmp_path, 1.0)
+        parameters.from_runs(model_runs, 1.0)
 
 
 # ----------------------------------------------------------------------------

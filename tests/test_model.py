@@ -189,38 +189,32 @@ def test_missing_run_fails(tmp_path):
         parameters.from_runs(tmp_path, 1.0)
 
 
-def test_coupling_and_reference_outside_their_range_are_refused(tmp_path):
-    for path in RUNS.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    array = (tmp_path / "model_array.log").read_text()
-    (tmp_path / "model_array.log").write_text(array.replace("cap_coupling = 1.18284", "cap_coupling = -1.18284"))
+def test_coupling_and_reference_outside_their_range_are_refused(model_runs):
+    array = (model_runs / "model_array.log").read_text()
+    (model_runs / "model_array.log").write_text(array.replace("cap_coupling = 1.18284", "cap_coupling = -1.18284"))
     with pytest.raises(parameters.ParameterError, match="couple"):
-        parameters.from_runs(tmp_path, 1.0)
-    (tmp_path / "model_array.log").write_text(array.replace("cap_coupling = 1.18284\n", ""))
+        parameters.from_runs(model_runs, 1.0)
+    (model_runs / "model_array.log").write_text(array.replace("cap_coupling = 1.18284\n", ""))
     with pytest.raises(parameters.ParameterError, match="cap_coupling"):
-        parameters.from_runs(tmp_path, 1.0)
-    (tmp_path / "model_array.log").write_text(array)
+        parameters.from_runs(model_runs, 1.0)
+    (model_runs / "model_array.log").write_text(array)
     with pytest.raises(parameters.ParameterError, match="reference"):
-        parameters.from_runs(tmp_path, 1.2)
+        parameters.from_runs(model_runs, 1.2)
 
 
-def test_short_held_record_fails(tmp_path):
-    for path in RUNS.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    lines = (tmp_path / "model_held.txt").read_text().splitlines()
-    (tmp_path / "model_held.txt").write_text("\n".join(lines[:-1]) + "\n")
+def test_short_held_record_fails(model_runs):
+    lines = (model_runs / "model_held.txt").read_text().splitlines()
+    (model_runs / "model_held.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(parameters.ParameterError, match="not 7"):
-        parameters.from_runs(tmp_path, 1.0)
+        parameters.from_runs(model_runs, 1.0)
 
 
-def test_repeated_held_input_fails(tmp_path):
-    for path in RUNS.iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    lines = (tmp_path / "model_held.txt").read_text().splitlines()
+def test_repeated_held_input_fails(model_runs):
+    lines = (model_runs / "model_held.txt").read_text().splitlines()
     lines[2] = lines[1]
-    (tmp_path / "model_held.txt").write_text("\n".join(lines) + "\n")
+    (model_runs / "model_held.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(parameters.ParameterError, match="repeats"):
-        parameters.from_runs(tmp_path, 1.0)
+        parameters.from_runs(model_runs, 1.0)
 
 
 def test_missing_parameter_is_refused():
